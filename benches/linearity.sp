@@ -1,0 +1,34 @@
+* rakmono linearity: DC sweep of all 1024 codes with the drivers' inputs held at the decoded levels
+
+.include ../spice/rakmono.spice
+.include decoded.spice
+.include load.spice
+.param vdd=1.8
+
+vvdd vdd 0 {vdd}
+vcode code 0 0
+.include analog_pins.spice
+
+* reference: 10 uA sink with 100 MOhm and 0.5 pF, pin current measured
+viref iref iref_sink 0
+iref iref_sink 0 10u
+rref iref_sink 0 100meg
+cref iref_sink 0 0.5p
+
+vdump dump 0 0
+vout out load 0
+xload load 0 driver_load
+
+* 0.01 LSB is 16 nA on 1.6 mA
+.option reltol=1e-6 abstol=1e-13 vntol=1e-9
+
+.control
+save i(vout) i(viref)
+dc vcode 0 1023 1
+let iout = i(vout)
+let iref = i(viref)
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.dat iout iref
+.endc
+.end

@@ -1,0 +1,109 @@
+"""Ramp bench: codes 480 to 543 through the register at 20 MHz, against a DC sweep of the same codes."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from rakmono import ramp
+
+FIRST, LAST = 479, 543
+PERIOD = 50e-9
+HOLD_EDGE = 0.5e-6
+RAMP_START = 1.5e-6
+EDGE = 100e-12
+
+ROOT = Path(__file__).resolve().parent.parent
+ANALOG_PINS = (Path(__file__).with_name("analog_pins.spice")).read_text()
+
+
+def common(title):
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    return "\n".join([
+        f"* {title}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {kit}",
+        f".include {ROOT / 'spice/rakmono.spice'}",
+        f".include {ROOT / 'benches/load.spice'}",
+        "vvdd vdd 0 {vdd}",
+        "viref iref iref_sink 0",
+        "iref iref_sink 0 10u",
+        "rref iref_sink 0 100meg",
+        "cref iref_sink 0 0.5p",
+        "vdump dump 0 0",
+        "vout out load 0",
+        "xload load 0 driver_load",
+        "",
+    ])
+
+
+def edges():
+    """Rising clock edges: one for the held code, then one each 50 ns."""
+    return [HOLD_EDGE] + [RAMP_START + step * PERIOD for step in range(LAST - FIRST)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {level}" for time, level in points) + ")"
+
+
+def clock_source():
+    points = [(0, 0)]
+    for edge in edges():
+        points += [(edge, 0), (edge + EDGE, "{vdd}"), (edge + PERIOD / 2, "{vdd}"), (edge + PERIOD / 2 + EDGE, 0)]
+    return f"vclk clk_src 0 {pwl(points)}"
+
+
+def code_source(bit):
+    """Bit of the code, changed half a period before the edge that registers it."""
+    level = lambda code: "{vdd}" if code >> bit & 1 else 0
+    points, code = [(0, level(FIRST))], FIRST
+    for edge in edges()[1:]:
+        change = edge - PERIOD / 2
+        points += [(change, level(code)), (change + EDGE, level(code + 1))]
+        code += 1
+    return f"vcode{bit} code{bit}_src 0 {pwl(points)}"
+
+
+def transient_deck():
+    stop = edges()[-1] + PERIOD + 10e-9
+    lines = [common("rakmono ramp through the register at 20 MHz"), "vbench bench 0 {vdd}",
+             "xdut vdd 0 iref out dump clk rst_n " + " ".join(f"code_{bit}" for bit in range(9, -1, -1)) + " rakmono",
+             clock_source(), "vrst rst_src 0 pwl(0 0 0.2u 0 0.2001u {vdd})",
+             "xbclk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_2",
+             "xbrst rst_src 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2"]
+    for bit in range(10):
+        lines += [code_source(bit), f"xb{bit} code{bit}_src 0 0 bench bench code_{bit} sky130_fd_sc_hd__buf_2"]
+    lines += [".option reltol=1e-5 abstol=1e-12", ".control", "save i(vout) i(vvdd) i(vdump) v(clk)",
+              f"tran 0.1n {stop:.6e}", "let iout = i(vout)", "let isupply = -i(vvdd)", "let idump = i(vdump)",
+              "set wr_singlescale", "set wr_vecnames", "wrdata ramp.dat iout isupply idump v(clk)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def static_deck():
+    lines = [common("rakmono ramp codes, DC sweep with the drivers' inputs forced"),
+             f".include {ROOT / 'benches/decoded.spice'}", f"vcode code 0 {FIRST}", ANALOG_PINS,
+             ".option reltol=1e-6 abstol=1e-13 vntol=1e-9", ".control", "save i(vout)",
+             f"dc vcode {FIRST} {LAST} 1", "let iout = i(vout)", "set wr_singlescale", "set wr_vecnames",
+             "wrdata static.dat iout", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    broken = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if done.returncode or broken:
+        sys.exit(f"ramp: ngspice failed on {name}.sp (exit {done.returncode}): {broken[:2]}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    simulate(folder, "static", static_deck())
+    simulate(folder, "ramp", transient_deck())
+    return ramp.main([str(folder / "ramp.dat"), str(folder / "static.dat")])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

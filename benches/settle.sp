@@ -1,0 +1,49 @@
+* rakmono settle: codes 0, 1023 and 511 held 1 us each through the register, then 512, then 511 again
+
+.include ../spice/rakmono.spice
+.include load.spice
+.param vdd=1.8
+
+vvdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+xdut vdd 0 iref out dump clk rst_n code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 rakmono
+
+viref iref iref_sink 0
+iref iref_sink 0 10u
+rref iref_sink 0 100meg
+cref iref_sink 0 0.5p
+
+vdump dump 0 0
+vout out load 0
+xload load 0 driver_load
+
+* pins driven through kit buffers on the bench supply, sources with 100 ps edges
+vclk clk_src 0 pulse(0 {vdd} 0.5u 100p 100p 25n 1u 5)
+vrst rst_src 0 pwl(0 0 0.2u 0 0.2001u {vdd})
+vtop top_src 0 pwl(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0 3u 0 3.0001u {vdd} 4u {vdd} 4.0001u 0)
+vlow low_src 0 pwl(0 0 1u 0 1.0001u {vdd} 3u {vdd} 3.0001u 0 4u 0 4.0001u {vdd})
+xbclk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_2
+xbrst rst_src 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2
+xb9 top_src 0 0 bench bench code_9 sky130_fd_sc_hd__buf_2
+xb8 low_src 0 0 bench bench code_8 sky130_fd_sc_hd__buf_2
+xb7 low_src 0 0 bench bench code_7 sky130_fd_sc_hd__buf_2
+xb6 low_src 0 0 bench bench code_6 sky130_fd_sc_hd__buf_2
+xb5 low_src 0 0 bench bench code_5 sky130_fd_sc_hd__buf_2
+xb4 low_src 0 0 bench bench code_4 sky130_fd_sc_hd__buf_2
+xb3 low_src 0 0 bench bench code_3 sky130_fd_sc_hd__buf_2
+xb2 low_src 0 0 bench bench code_2 sky130_fd_sc_hd__buf_2
+xb1 low_src 0 0 bench bench code_1 sky130_fd_sc_hd__buf_2
+xb0 low_src 0 0 bench bench code_0 sky130_fd_sc_hd__buf_2
+
+* landing one code twice (511) shows the tolerance
+.option reltol=1e-5 abstol=1e-12
+
+.control
+save i(vout) v(clk)
+tran 0.1n 5.5u
+let iout = i(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat iout v(clk)
+.endc
+.end

@@ -11,6 +11,7 @@ from rakmono.sweep import DataError, figure, read_transient, rising_edges
 CODES = (0, 1023, 511, 512, 511)
 HOLD = 1e-6
 HELD_BEFORE_EDGE = 1e-9
+TAIL_AFTER = 1e-6
 
 
 def settle_time(time, current, edge, end, final, band):
@@ -47,11 +48,15 @@ def measure(time, current, clock):
     held = np.interp(instants, time, current)
 
     result = {"rise_lsb": math.nan, "fall_lsb": math.nan, "settle_ns": math.nan,
-              "fall_settle_ns": math.nan, "notes": []}
+              "fall_settle_ns": math.nan, "drop_tail_lsb": math.nan, "notes": []}
     lsb = (held[1] - held[0]) / 1023
     if lsb <= 0:
         result["notes"].append("code 1023 does not read above code 0, so there is no LSB")
         return result
+
+    # what is left of the 1023 to 511 drop 1 us after it, against the held 511
+    after_drop = np.interp(edges[2] + TAIL_AFTER, time, current)
+    result["drop_tail_lsb"] = abs(after_drop - held[2]) / lsb
 
     result["rise_lsb"] = (held[3] - held[2]) / lsb
     result["fall_lsb"] = (held[3] - held[4]) / lsb
@@ -82,7 +87,7 @@ def main(argv=None):
 
     for note in result["notes"]:
         print(note)
-    for name in ("rise_lsb", "fall_lsb", "settle_ns", "fall_settle_ns"):
+    for name in ("rise_lsb", "fall_lsb", "settle_ns", "fall_settle_ns", "drop_tail_lsb"):
         figure(name, result[name])
     return 0
 

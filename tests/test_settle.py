@@ -117,3 +117,18 @@ def test_broken_file_fails(cli, tmp_path, damage):
     run = cli("settle", path)
     assert run.returncode != 0
     assert "error:" in run.stderr
+
+
+def test_drop_tail_against_held_511(cli, tmp_path):
+    # after 1023 to 511 the output creeps down as 0.6 LSB * 1 us / (t + 1 us)
+    currents = [code * LSB for code in CODES]
+    tail = lambda t: 0.6 * 1000 / (t + 1000)
+    deviations = [first_order(0, 0, 2.0), first_order(0, 1023, 2.0), tail,
+                  first_order(511, 512, 2.0), first_order(512, 511, 2.0)]
+    path = tmp_path / "settle.dat"
+    columns = transient(EDGES, END, currents, deviations)
+    np.savetxt(path, np.column_stack(columns), fmt="% .8e", header="time i(vout) v(xdac.clk)", comments="")
+    run = cli("settle", path)
+    assert run.returncode == 0, run.stderr
+    held = 0.6 * 1000 / (1499 + 1000)
+    assert run.figures["drop_tail_lsb"] == pytest.approx(0.3 - held, abs=2e-3)

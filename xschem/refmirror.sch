@@ -23,6 +23,9 @@ Note that vbc bottoms out at vss once
 Vsg exceeds vdd - 0.3 V.} 1480 -430 0 0 0.25 0.25 {}
 T {vbc decoupling
 1.8 pF} 1810 -510 0 0 0.25 0.25 {}
+T {vbc decoupling, 200 pF of gate
+each out cascode that turns on
+draws about 1 pC from vbc} 2090 -470 0 0 0.25 0.25 {}
 N 320 -640 320 -590 {lab=vdd}
 N 320 -590 320 -560 {lab=vdd}
 N 320 -530 320 -500 {lab=r1}
@@ -200,3 +203,21 @@ C {devices/lab_pin.sym} 1320 -480 0 1 {name=l9 sig_type=std_logic lab=vs}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -560 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -260 0 1 {name=l10 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 100 -640 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -400 0 0 {name=MCD
+W=100
+L=10
+nf=10
+mult=24
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -400 0 0 {name=l20 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 2060 -430 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2060 -400 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2060 -370 0 1 {name=l23 sig_type=std_logic lab=vdd}

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/rakmono_logic.spice
 PYTHON ?= python3
 
-.PHONY: all netlists logic logic-sim test sweep signoff clean
+.PHONY: all netlists logic logic-sim logic-smoke flow test sweep signoff clean
 
 all: netlists logic
 
@@ -31,6 +31,14 @@ $(LOGIC): build/logic/rakmono_logic.v rakmono/gatenet.py
 
 logic-sim:
 	bash benches/logic.sh
+
+# gate netlist at transistor level, tt
+logic-smoke: $(LOGIC)
+	bash benches/logic_smoke.sh
+
+# OpenROAD flow of the logic at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 test: all
 	$(PYTHON) -m pytest -q tests

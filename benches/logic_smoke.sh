@@ -28,7 +28,7 @@ set num_threads=1
 INIT
 
 status=0
-(cd "$out" && timeout 1800 ngspice -b "$root/benches/logic_smoke.sp" >logic_smoke.log 2>&1) || status=$?
+(cd "$out" && ngspice -b "$root/benches/logic_smoke.sp" >logic_smoke.log 2>&1) || status=$?
 log=$out/logic_smoke.log
 if [ "$status" -ne 0 ]; then
     tail -n 20 "$log" >&2

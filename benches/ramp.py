@@ -10,7 +10,7 @@ from rakmono import ramp
 FIRST, LAST = 479, 543
 PERIOD = 50e-9
 HOLD_EDGE = 0.5e-6
-RAMP_START = 1.5e-6
+RAMP_START = 1.52e-6
 EDGE = 100e-12
 
 ROOT = Path(__file__).resolve().parent.parent

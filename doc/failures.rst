@@ -21,3 +21,24 @@ Load diode too small for the output range
 A first load of W 60 um put code 1023 at 0.93 V at tt, above the 0.8 V the specification allows, and the
 steering pairs' junctions leaked there as above. The load is now W 400 um, L 0.3 um in 80 fingers, which
 keeps code 1023 at 0.78 V at ss_cold and 0.66 V at ff_hot.
+
+Cascode switching charge kicks vbc and slows the carry
+------------------------------------------------------
+
+The first settle run at tt read 24.7 ns against the 25 ns row, and at ss_cold gave no figure at all. Two effects
+were behind it. An out cascode that turns on draws about 1 pC from vbc as its 64 unit cells form their
+channels, while the cascode it replaces turns off slowly. vbc carries about 160 pF of cascode gates and is held
+by a 5 uA generator, so a 10 mV kick (at 511 to 512) took microseconds to recover, and the main devices'
+output conductance turned it into 1 to 1.5 LSB of output error at 10 to 25 ns. We added 200 pF of pfet_01v8
+gate (24 devices of W 100 um, L 10 um) from vbc to vdd. The kick fell below 3 mV and the carry settled in
+9.4 ns at tt and 13.7 ns at ss_cold in the draft runs.
+
+Out cascodes leave a slow tail after a large downward step
+----------------------------------------------------------
+
+At 1023 to 511 eight out cascodes lose their switch. Each one's source node then discharges into out through
+its own subthreshold current, which decays as 1/t, and 1 us after the step the output was still 0.7 LSB high
+at ss_cold. The settle bench took that held 511 as its reference, so the 511 to 512 rise read 0.28 LSB and the
+step was not counted. The tail is a property of switching ahead of the cascodes, so it is left in the circuit
+and printed by the settle bench as drop_tail_lsb (the change from 1 us to 3 us after the drop). The bench
+now holds 511 for 3 us before the measured edge.

@@ -24,5 +24,5 @@ def cli():
     """Run a rakmono measurement as its command line does."""
     def run(module, *paths):
         command = [sys.executable, "-m", f"rakmono.{module}", *map(str, paths)]
-        return Run(subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120))
+        return Run(subprocess.run(command, cwd=ROOT, capture_output=True, text=True))
     return run

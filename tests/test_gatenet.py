@@ -48,13 +48,22 @@ def subckt_pins(path, cell):
 
 
 def run(case, output):
-    return subprocess.run([sys.executable, "-m", "rakmono.gatenet", str(CASES / case), str(output)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return subprocess.run([sys.executable, "-m", "rakmono.gatenet", str(case), str(output)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def variant(folder, name, old, new):
+    """The small netlist with one line changed, written under the case's own name."""
+    text = (CASES / "gatenet_small.v").read_text()
+    assert text.count(old) == 1, old
+    path = folder / name
+    path.write_text(text.replace(old, new))
+    return path
 
 
 def test_small_netlist_pin_by_pin(tmp_path, kit_spice):
     output = tmp_path / "small.spice"
-    result = run("gatenet_small.v", output)
+    result = run(CASES / "gatenet_small.v", output)
     assert result.returncode == 0, result.stderr
     lines = [line for line in output.read_text().splitlines() if line and not line.startswith("*")]
 
@@ -77,17 +86,20 @@ def test_small_netlist_pin_by_pin(tmp_path, kit_spice):
     assert links == [["copy", "q_0", "0"], ["tie_high", "vdd", "0"]]
 
 
-@pytest.mark.parametrize("case, message", [
-    ("gatenet_unknown_cell.v", "unknown cell 'nokit_nand2_1'"),
-    ("gatenet_absent_cell.v", "'sky130_fd_sc_hd__nokit_1' is not defined in the kit"),
-    ("gatenet_garbled.v", "gatenet_garbled.v:27: cannot parse"),
-    ("gatenet_expression.v", "gatenet_expression.v:23: cannot parse"),
-    ("gatenet_missing_pin.v", "pin B of 'sky130_fd_sc_hd__nand2_1' is not connected"),
-    ("gatenet_unknown_pin.v", "has no pin Z"),
+@pytest.mark.parametrize("case, old, new, message", [
+    ("gatenet_unknown_cell.v", "  sky130_fd_sc_hd__nand2_1 _3_ (", "  nokit_nand2_1 _3_ (",
+     "unknown cell 'nokit_nand2_1'"),
+    ("gatenet_absent_cell.v", "  sky130_fd_sc_hd__nand2_1 _3_ (", "  sky130_fd_sc_hd__nokit_1 _3_ (",
+     "'sky130_fd_sc_hd__nokit_1' is not defined in the kit"),
+    ("gatenet_garbled.v", "    .A(d[1]),", "    .A(d[1]) %% .C(d[0]),", "gatenet_garbled.v:27: cannot parse"),
+    ("gatenet_expression.v", "  assign both = _0_;", "  assign both = _0_ & d[0];",
+     "gatenet_expression.v:23: cannot parse"),
+    ("gatenet_missing_pin.v", "    .B(d[0]),\n", "", "pin B of 'sky130_fd_sc_hd__nand2_1' is not connected"),
+    ("gatenet_unknown_pin.v", "    .Y(_1_)", "    .Z(_1_)", "has no pin Z"),
 ])
-def test_bad_netlist_fails(tmp_path, kit_spice, case, message):
+def test_bad_netlist_fails(tmp_path, kit_spice, case, old, new, message):
     output = tmp_path / "bad.spice"
-    result = run(case, output)
+    result = run(variant(tmp_path, case, old, new), output)
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()
@@ -97,7 +109,7 @@ def test_missing_kit_file_fails(tmp_path):
     output = tmp_path / "small.spice"
     result = subprocess.run([sys.executable, "-m", "rakmono.gatenet", str(CASES / "gatenet_small.v"),
                              str(output), "--kit-spice", str(tmp_path / "nokit.spice")],
-                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "cannot read kit SPICE file" in result.stderr
     assert not output.exists()

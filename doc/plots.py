@@ -1,0 +1,70 @@
+"""Datasheet plots: DNL and INL of a linearity sweep, and the 511 to 512 carry of a settle run.
+
+Usage: python3 doc/plots.py SWEEP_FILE SAMPLE_SWEEP_FILE SETTLE_FILE LABEL SAMPLE_LABEL
+The PNGs in doc/ were written by this script; each names the run it came from.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rakmono.linearity import measure  # noqa: E402
+from rakmono.sweep import read_sweep, read_transient, rising_edges  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+
+def linearity_plot(sweeps, label):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.8), sharex=True)
+    codes = np.arange(1024)
+    for sweep_file, name, width in sweeps:
+        _, current, reference = read_sweep(sweep_file, 3, 0, 1023)
+        lsb = (current[-1] - current[0]) / 1023
+        figures = measure(current, reference)
+        top.plot(codes[1:], np.diff(current) / lsb - 1, lw=width,
+                 label=f"{name}: max |DNL| {figures['max_dnl_lsb']:.3f} LSB")
+        bottom.plot(codes, (current - current[0]) / lsb - codes, lw=width,
+                    label=f"{name}: max |INL| {figures['max_inl_lsb']:.3f} LSB")
+    top.set_ylabel("DNL (LSB)")
+    top.set_title(f"rakmono static linearity, {label}")
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("code")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+        axis.set_xticks(range(0, 1025, 128))
+        axis.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / "linearity_tt.png", dpi=110)
+
+
+def settle_plot(settle_file, label):
+    time, current, clock = read_transient(settle_file, 3)
+    edges = rising_edges(time, clock)
+    edge, after = edges[3], edges[4]
+    final = np.interp(after - 1e-9, time, current)
+    window = (time > edge - 5e-9) & (time < edge + 100e-9)
+
+    figure, axis = plt.subplots(figsize=(7, 3.2))
+    axis.plot((time[window] - edge) * 1e9, (current[window] - final) / 1.5625e-6, lw=0.8)
+    axis.axhspan(-1, 1, color="tab:green", alpha=0.15, label="1 LSB band")
+    axis.axvline(25, color="tab:red", lw=0.8, ls="--", label="25 ns")
+    axis.set_ylim(-20, 5)
+    axis.set_xlabel("time after clock edge (ns)")
+    axis.set_ylabel("error (LSB of 1.5625 uA)")
+    axis.set_title(f"code 511 to 512 through the register, {label}")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(HERE / "settle_tt.png", dpi=110)
+
+
+if __name__ == "__main__":
+    sweep, sample, settle, label, sample_label = sys.argv[1:6]
+    linearity_plot([(sweep, "no mismatch", 1.2), (sample, sample_label, 0.6)], label)
+    settle_plot(settle, label)

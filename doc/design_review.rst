@@ -61,8 +61,8 @@ the bench or run that now covers it.
      - Ramp and settle had no LSB or static reference a deck could produce, and a register that never
        clocked would read 0 ns.
      - Serious
-     - Settle holds 0, 1023 and 511, takes its final value after a 1 us hold and counts only a rise above
-       0.5 LSB. Ramp compares with a DC sweep of the same codes.
+     - Settle holds 0 and 1023 for 1 us and 511 for 3 us, takes its final value after a 1 us hold and counts
+       only a rise above 0.5 LSB. Ramp compares with a DC sweep of the same codes.
      - settle, ramp_rises, ramp_lands
    * - R9
      - CPU time was undercounted.

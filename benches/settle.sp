@@ -19,7 +19,7 @@ xload load 0 driver_load
 
 * pins driven through kit buffers on the bench supply, sources with 100 ps edges
 * 511 is held 3 us because the out cascodes that leave at 1023 to 511 discharge into out
-* with a 1/t tail, still 0.7 LSB after 1 us at ss_cold (printed as drop_tail_lsb)
+* with a 1/t tail, about 0.7 LSB after 1 us at ss_cold in the first run (printed as drop_tail_lsb)
 vclk clk_src 0 pwl(0 0
 + 0.5u 0 0.5001u {vdd} 0.5250u {vdd} 0.5251u 0
 + 1.52u 0 1.5201u {vdd} 1.5450u {vdd} 1.5451u 0

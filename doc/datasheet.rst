@@ -115,14 +115,14 @@ The output compliance at ss_cold, code 1023, out from 0.2 to 0.8 V, is 0.019 %, 
 main devices (compliance bench). All figures are from the sign-off run of this tree.
 
 The full-scale current follows the reference device, which is 2 fingers. Over the 30 mismatch samples it
-ranged from -1.92 % to +3.76 % against 159.84375 times the measured reference current, and the datasheet
-user should expect a spread of about 1.6 % sigma. Untrimmed endpoint INL over the same samples reached
+ranged from -1.92 % to +3.76 % against 159.84375 times the measured reference current. A hand estimate
+from the kit's mismatch coefficient puts its sigma near 1.6 %; ten seeds a corner are too few to measure it. Untrimmed endpoint INL over the same samples reached
 1.83 LSB (ss_cold), set by the unit sources' mismatch. DNL is set by the divider's units and stayed within
 0.29 LSB.
 
 After a large downward step the out cascodes that lose their switch discharge into out with a 1/t tail. After
 1023 to 511 the output moved by a further 0.15 LSB at tt and 0.34 LSB at ss_cold between 1 us and 3 us after
-the step (drop_tail_lsb). Single-step changes, which the APC loop makes, settle in 9 to 14 ns.
+the step (drop_tail_lsb). The 511 to 512 carry, the slowest single step, settled in 9.2 to 13.7 ns.
 
 .. image:: linearity_tt.png
 

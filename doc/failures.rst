@@ -13,7 +13,8 @@ dump-side device has its gate at vss. The out-side device's drain is at the outp
 corner, so its drain-to-well junction was forward biased by up to 0.4 V at 125 C, and the leak grew with the
 number of dumping branches. The out-side device's well is now tied to out. Its source-to-well junction is then
 forward biased only by the pair's drop when the branch is steered to out, which also lowers its threshold. The
-dump side keeps its own well on the branch node. The draft sweep at ff_hot then gave 0.004 LSB DNL.
+dump side keeps its own well on the branch node. A hand run of the linearity deck at ff_hot on the draft
+netlist then gave 0.004 LSB DNL, and the sign-off run gives 0.0038 LSB there.
 
 Load diode too small for the output range
 -----------------------------------------
@@ -30,8 +31,9 @@ were behind it. An out cascode that turns on draws about 1 pC from vbc as its 64
 channels, while the cascode it replaces turns off slowly. vbc carries about 160 pF of cascode gates and is held
 by a 5 uA generator, so a 10 mV kick (at 511 to 512) took microseconds to recover, and the main devices'
 output conductance turned it into 1 to 1.5 LSB of output error at 10 to 25 ns. We added 200 pF of pfet_01v8
-gate (24 devices of W 100 um, L 10 um) from vbc to vdd. The kick fell below 3 mV and the carry settled in
-9.4 ns at tt and 13.7 ns at ss_cold in the draft runs.
+gate (24 devices of W 100 um, L 10 um) from vbc to vdd. In hand runs of the settle deck with the decap
+added, the kick fell below 3 mV. The sign-off run gives 9.2 ns at tt, 13.7 ns at ss_cold and 12.2 ns at
+ff_hot.
 
 Out cascodes leave a slow tail after a large downward step
 ----------------------------------------------------------

@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := refmirror sources switches divider drivers
+CELLS := refmirror core switches steering drivers
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/rakmono_logic.spice
 PYTHON ?= python3

@@ -18,7 +18,7 @@ vdump dump 0 0
 vshift out load 0
 xload load 0 driver_load
 
-.option reltol=1e-6 abstol=1e-13 vntol=1e-9
+.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu
 
 .control
 save i(vshift) v(out) v(xdut.n_0) v(xdut.n_1) v(xdut.n_2) v(xdut.n_3) v(xdut.n_4) v(xdut.n_5) v(xdut.n_6) v(xdut.n_7)

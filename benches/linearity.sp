@@ -20,7 +20,7 @@ vout out load 0
 xload load 0 driver_load
 
 * 0.01 LSB is 16 nA on 1.6 mA
-.option reltol=1e-6 abstol=1e-13 vntol=1e-9
+.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu
 
 .control
 save i(vout) i(viref)

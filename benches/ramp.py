@@ -83,7 +83,7 @@ def transient_deck():
 def static_deck():
     lines = [common("rakmono ramp codes, DC sweep with the drivers' inputs forced"),
              f".include {ROOT / 'benches/decoded.spice'}", f"vcode code 0 {FIRST}", ANALOG_PINS,
-             ".option reltol=1e-6 abstol=1e-13 vntol=1e-9", ".control", "save i(vout)",
+             ".option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu", ".control", "save i(vout)",
              f"dc vcode {FIRST} {LAST} 1", "let iout = i(vout)", "set wr_singlescale", "set wr_vecnames",
              "wrdata static.dat iout", ".endc", ".end"]
     return "\n".join(lines) + "\n"

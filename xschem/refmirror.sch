@@ -7,13 +7,13 @@ E {}
 T {Bias mirror} -300 -760 0 0 0.5 0.5 {}
 T {vbp decoupling
 1.8 pF} 110 -510 0 0 0.25 0.25 {}
-T {reference, 2 fingers of the
-source finger (W 14 L 1)} 480 -600 0 0 0.25 0.25 {}
+T {reference drain from the core,
+held at n by the replicas below} 480 -600 0 0 0.25 0.25 {}
 T {replica switch, a tenth of a source
 switch for a tenth of the current} 480 -470 0 0 0.25 0.25 {}
 T {replica cascode, 6 divider cells
 at 10 uA, the cascode current density} 480 -350 0 0 0.25 0.25 {}
-T {one source finger,
+T {two source fingers (W 14 L 2),
 5 uA for the vbc generator} 940 -500 0 0 0.25 0.25 {}
 T {5 uA mirror, long L for matching} 960 -40 0 0 0.25 0.25 {}
 T {60 kOhm, 0.3 V at 5 uA
@@ -26,10 +26,7 @@ T {vbc decoupling
 T {vbc decoupling, 200 pF of gate
 each out cascode that turns on
 draws about 1 pC from vbc} 2090 -470 0 0 0.25 0.25 {}
-N 320 -640 320 -590 {lab=vdd}
-N 320 -590 320 -560 {lab=vdd}
-N 320 -530 320 -500 {lab=r1}
-N 320 -500 320 -470 {lab=r1}
+N 320 -500 320 -470 {lab=ref}
 N 320 -410 320 -380 {lab=r2}
 N 320 -380 320 -350 {lab=r2}
 N 320 -440 440 -440 {lab=vdd}
@@ -37,8 +34,6 @@ N 320 -320 440 -320 {lab=vdd}
 N 440 -640 440 -440 {lab=vdd}
 N 440 -440 440 -320 {lab=vdd}
 N 320 -290 320 -220 {lab=iref}
-N 230 -560 280 -560 {lab=iref}
-N 230 -560 230 -220 {lab=iref}
 N 100 -220 230 -220 {lab=iref}
 N 230 -220 320 -220 {lab=iref}
 N 100 -640 100 -590 {lab=vdd}
@@ -86,20 +81,7 @@ C {devices/iopin.sym} -300 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -560 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -520 0 0 {name=p3 lab=iref}
 C {devices/opin.sym} -300 -480 0 0 {name=p4 lab=vbc}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -560 0 0 {name=MR
-W=28
-L=1
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
+C {devices/iopin.sym} -300 -440 0 0 {name=p5 lab=ref}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -440 0 0 {name=MRS
 W=2.4
 L=0.15
@@ -128,16 +110,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -500 0 1 {name=l1 sig_type=std_logic lab=r1}
+C {devices/lab_pin.sym} 320 -500 0 1 {name=l1 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l2 sig_type=std_logic lab=r2}
 C {devices/lab_pin.sym} 280 -440 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -320 0 0 {name=l4 sig_type=std_logic lab=vbc}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -560 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -220 0 0 {name=l5 sig_type=std_logic lab=iref}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -560 0 0 {name=MB
-W=14
-L=1
-nf=1
+W=28
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

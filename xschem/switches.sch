@@ -10,7 +10,7 @@ with 0.26 V overdrive at ss_cold
 all three alike, so n stays put} 1300 -790 0 0 0.25 0.25 {}
 T {cascodes, 64 divider unit cells in parallel,
 the same device the divider presents} 1300 -560 0 0 0.25 0.25 {}
-T {estimated wire loads} 1300 -380 0 0 0.25 0.25 {}
+T {estimated wire loads, and n from the core's edge to its switches} 1300 -380 0 0 0.25 0.25 {}
 N 320 -840 320 -750 {lab=n[15:0] bus=true}
 N 320 -720 440 -720 {lab=vdd}
 N 720 -840 720 -750 {lab=n[15:0] bus=true}
@@ -139,3 +139,8 @@ C {devices/capa.sym} 720 -360 0 0 {name=C_wire_div
 m=1
 value=100f}
 C {devices/lab_pin.sym} 720 -330 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/capa.sym} 160 -900 0 0 {name=C_wire_n[15:0]
+m=1
+value=20f}
+C {devices/lab_pin.sym} 160 -930 0 1 {name=l20 sig_type=std_logic lab=n[15:0]}
+C {devices/lab_pin.sym} 160 -870 0 1 {name=l21 sig_type=std_logic lab=vdd}

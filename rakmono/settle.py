@@ -6,12 +6,14 @@ import sys
 
 import numpy as np
 
-from rakmono.sweep import DataError, figure, read_transient, rising_edges
+from rakmono.sweep import DataError, figure, mean_over, read_transient, rising_edges
 
 CODES = (0, 1023, 511, 512, 511)
 HOLD = 1e-6
 HELD_BEFORE_EDGE = 1e-9
 TAIL_AFTER = 1e-6
+GLITCH_WINDOW = 25e-9
+GLITCH_POINTS = 20
 
 
 def settle_time(time, current, edge, end, final, band):
@@ -33,6 +35,19 @@ def settle_time(time, current, edge, end, final, band):
     return times[last] + fraction * (times[last + 1] - times[last]) - edge
 
 
+def glitch_charge(time, current, edge, final):
+    """Return the net charge of (current - final) from edge to edge + 25 ns, in coulombs.
+
+    The error is signed and integrated by trapezoids through the simulator's own time points, so a
+    dip and an overshoot cancel in proportion to their areas. final is the held 512, 1 us after the edge.
+    """
+    inside = np.count_nonzero((time > edge) & (time < edge + GLITCH_WINDOW))
+    if inside < GLITCH_POINTS:
+        raise DataError(f"{inside} time points in the {GLITCH_WINDOW * 1e9:g} ns after the 511 to 512 edge,"
+                        f" expected at least {GLITCH_POINTS}")
+    return mean_over(time, current - final, edge, edge + GLITCH_WINDOW) * GLITCH_WINDOW
+
+
 def measure(time, current, clock):
     """Return the settle figures, with nan and a reason where a step did not happen."""
     edges = rising_edges(time, clock)
@@ -48,7 +63,7 @@ def measure(time, current, clock):
     held = np.interp(instants, time, current)
 
     result = {"rise_lsb": math.nan, "fall_lsb": math.nan, "settle_ns": math.nan,
-              "fall_settle_ns": math.nan, "drop_tail_lsb": math.nan, "notes": []}
+              "fall_settle_ns": math.nan, "drop_tail_lsb": math.nan, "glitch_pc": math.nan, "notes": []}
     lsb = (held[1] - held[0]) / 1023
     if lsb <= 0:
         result["notes"].append("code 1023 does not read above code 0, so there is no LSB")
@@ -63,6 +78,7 @@ def measure(time, current, clock):
     if result["rise_lsb"] > 0.5:
         rise = settle_time(time, current, edges[3], instants[3], held[3], lsb)
         result["settle_ns"] = rise * 1e9
+        result["glitch_pc"] = abs(glitch_charge(time, current, edges[3], held[3])) * 1e12
     else:
         result["notes"].append("code 512 does not read above code 511, so the register did not step up")
     if result["fall_lsb"] > 0.5:
@@ -87,7 +103,7 @@ def main(argv=None):
 
     for note in result["notes"]:
         print(note)
-    for name in ("rise_lsb", "fall_lsb", "settle_ns", "fall_settle_ns", "drop_tail_lsb"):
+    for name in ("rise_lsb", "fall_lsb", "settle_ns", "fall_settle_ns", "drop_tail_lsb", "glitch_pc"):
         figure(name, result[name])
     return 0
 

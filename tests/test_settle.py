@@ -58,6 +58,7 @@ def test_first_order_settling(cli, tmp_path):
     assert run.figures["fall_settle_ns"] == pytest.approx(3 * math.log(5), abs=0.02)
     assert run.figures["rise_lsb"] == pytest.approx(1.0, abs=1e-4)
     assert run.figures["fall_lsb"] == pytest.approx(1.0, abs=1e-4)
+    assert run.figures["glitch_pc"] == pytest.approx(40 * (1 - math.exp(-6.25)) * LSB * 1e3, abs=1e-4)
 
 
 @pytest.mark.parametrize("early, late, settle_ns", [
@@ -86,6 +87,7 @@ def test_register_stuck_at_511_prints_nan(cli, tmp_path):
     assert run.figures["rise_lsb"] == pytest.approx(0, abs=1e-4)
     assert math.isnan(run.figures["settle_ns"])
     assert math.isnan(run.figures["fall_settle_ns"])
+    assert math.isnan(run.figures["glitch_pc"])
     assert "did not step up" in run.stdout
 
 
@@ -132,3 +134,39 @@ def test_drop_tail_against_held_511(cli, tmp_path):
     assert run.returncode == 0, run.stderr
     held = 0.6 * 1000 / (1499 + 1000)
     assert run.figures["drop_tail_lsb"] == pytest.approx(0.3 - held, abs=2e-3)
+
+
+@pytest.mark.parametrize("dip, overshoot", [(-400, 100), (400, -100)])
+def test_glitch_net_area_in_window(cli, tmp_path, dip, overshoot):
+    # net area -800 + 354.5 LSB ns in either sign; the lobe at 40 ns lies outside the 25 ns window
+    def rise(t):
+        return (dip * np.exp(-t / 2) + overshoot * np.exp(-(((t - 10) / 2) ** 2))
+                + 300 * np.exp(-(((t - 40) / 2) ** 2)))
+    run = cli("settle", settle_file(tmp_path, rise, first_order(512, 511, 2.0)))
+    assert run.returncode == 0, run.stderr
+    area = abs(2 * dip * (1 - math.exp(-12.5)) + overshoot * 2 * math.sqrt(math.pi))
+    assert run.figures["glitch_pc"] == pytest.approx(area * LSB * 1e-9 * 1e12, abs=0.003)
+
+
+def test_glitch_against_final_value(cli, tmp_path):
+    # before the switches move, 511 sits 1 LSB under the final 512 for 5 ns
+    rise = lambda t: np.where(t < 5, -1.0, 0.0)
+    run = cli("settle", settle_file(tmp_path, rise, first_order(512, 511, 2.0)))
+    assert run.figures["glitch_pc"] == pytest.approx(5 * LSB * 1e-9 * 1e12, abs=2e-4)
+
+
+def test_glitch_too_few_points_fails(cli, tmp_path):
+    path = settle_file(tmp_path, first_order(511, 512, 2.0), first_order(512, 511, 2.0))
+    lines = path.read_text().splitlines()
+    edge = EDGES[3]
+    kept = [line for line in lines[1:] if not edge < float(line.split()[0]) < edge + 25e-9]
+    path.write_text("\n".join(lines[:1] + kept) + "\n")
+    run = cli("settle", path)
+    assert run.returncode != 0
+    assert "time points" in run.stderr
+
+
+def test_missing_file_fails(cli, tmp_path):
+    run = cli("settle", tmp_path / "absent.dat")
+    assert run.returncode != 0
+    assert "error:" in run.stderr

@@ -89,3 +89,79 @@ the bench or run that now covers it.
      - Minor
      - Divider units of 9 um2, INL stretch left as a stretch, spread stated in the datasheet.
      - dnl, model_inl (stretch), datasheet
+
+Second review: corners, core and model
+--------------------------------------
+
+Before the corners were closed and the core drawn, the plan for that work was read once more by a reviewer
+who had the specification, the revised plan, the locked limits and the first cut's schematics and figures,
+working by hand from the kit's model files. Two cases from a separate reading of the plan, made without
+simulation, are folded in as C1 and C2. The first cut's figures quoted here come from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Over 40 seeds at tt the first cut's code-1023 error spread from -4.83 % to +3.80 % (sigma 1.71 %), one
+       seed past 4 %. The 28 um2 reference sets most of it, its error is common to all 16 sources, and the
+       fullscale row took no samples.
+     - Serious
+     - The fullscale row takes 10 samples at every corner. The finger is scaled in W and L together to
+       W 14 L 2, with 4 reference fingers and 40 fingers a source, for a sigma near 0.9 %.
+     - fullscale over 10 seeds at every corner, ``make fullscale-seeds``
+   * - R15
+     - An out cascode whose switch opens discharges its source node into out as 1/t, and one that turns on
+       at 511 to 512 draws part of its channel charge from out, a glitch near 1 pC.
+     - Serious
+     - None before the specification is built, because 511 to 512 is met with margin. The settle bench
+       prints the tail and the glitch, and the datasheet states both. Keeping idle cascodes alive is the
+       later fix.
+     - settle (drop_tail_lsb, glitch_pc, fall_settle_ns)
+   * - R16
+     - Settle was met on the schematic only, while the specification holds it on the extracted core.
+     - Serious
+     - The core has its layout key in the sign-off configuration, so every bench simulates it extracted.
+     - settle at every corner on the extracted core
+   * - R17
+     - The vbc generator ran on one source finger. A resize that halved its current would leave the main
+       devices near 0.1 V, in triode, and main_vsd_mv was printed only at ss_cold.
+     - Serious
+     - The generator stays at 5 uA (two fingers of the new finger). The linearity bench prints main_vsd_mv
+       at every corner, held by a row of the project's own.
+     - main_vsd row, monotonic and dnl
+   * - R18
+     - A capacitance-only extraction cannot see the drop on the core's vdd wiring, and 0.3 mV between the
+       reference and the main devices moves full scale by about 0.5 % at ss_cold.
+     - Serious
+     - The reference fingers sit in the core's array on the same straps, sized by hand for under 0.3 mV.
+     - the figure beside the straps in the layout script, fullscale on the extracted core
+   * - R19
+     - The model bench, a fault on a sampled row, the core's configuration and the layout fault would take CI
+       to about 160 CPU-minutes, over what a 2-core machine finishes in 120 minutes.
+     - Minor
+     - Every fault aims at a short row without samples, and CI prints its CPU total.
+     - the CI log
+   * - R20
+     - The sign-off run's 30 full-scale samples are 10 independent draws at three corners, so their mean has
+       a standard error near 0.5 %.
+     - Minor
+     - Decisions on the full-scale spread rest on ``make fullscale-seeds``.
+     - that run
+   * - C1
+     - The reference was 2 fingers (14 um2 then). Its threshold sigma of 1.57 mV is about 3 % of current
+       at 0.1 V overdrive, twice the figure the plan gave, so about one part in five would miss 4 %.
+     - Serious
+     - The same fault as R14, with the same fix.
+     - as R14
+   * - C2
+     - A settle met in 24 ns on the schematic can miss 25 ns once the wiring on n is drawn, because source 7's
+       out cascode must charge it too.
+     - Serious
+     - The same fix as R16.
+     - as R16

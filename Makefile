@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/rakmono_logic.spice
 PYTHON ?= python3
 
-.PHONY: all netlists logic logic-sim logic-smoke flow test sweep signoff clean
+.PHONY: all netlists layout logic logic-sim logic-smoke flow test sweep signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 # leaf schematics to SPICE
 netlists: $(NETLISTS)
@@ -19,6 +19,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# core layout from its Magic script; magic exits 0 on a script error, so the GDS is checked
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # decoder and register, synthesised and turned into kit cells
 logic: $(LOGIC)

@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 1380 -340 0 0 {name=l33 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 1420 -370 0 1 {name=l34 sig_type=std_logic lab=div}
 C {devices/lab_pin.sym} 1420 -340 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 -310 0 1 {name=l36 sig_type=std_logic lab=bt}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -820 0 0 {name=MDF[31:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -820 0 0 {name=MDF[215:0]
 W=14
 L=2
 nf=1
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 1580 -820 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 -850 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 -820 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 -790 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -580 0 0 {name=MDU[31:0]
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -580 0 0 {name=MDU[79:0]
 W=3
 L=3
 nf=1

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/rakmono_logic.spice
 PYTHON ?= python3
 
-.PHONY: all netlists layout logic logic-sim logic-smoke flow test sweep signoff clean
+.PHONY: all netlists layout logic logic-sim logic-smoke flow test sweep signoff clean crossings fullscale-seeds
 
 all: netlists logic layout
 
@@ -59,6 +59,44 @@ sweep: all
 
 signoff: all
 	signoff run signoff/rakmono.toml
+
+# crossings of the specification's ranges, with tt beside them, outside CI
+CROSSING_CORNERS := tt ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES := settle linearity compliance
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log))
+JOBS ?= 3
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -k -j $(JOBS) $(CROSSING_LOGS); \
+	status=$$?; \
+	grep -H -e ' = ' -e 'cpu_seconds' -e 'exit_status' -e 'stepping' $(CROSSING_LOGS); \
+	exit $$status
+
+# one bench at one corner, its CPU time from the rusage of signoff and ngspice
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	/usr/bin/time -f 'cpu_seconds = %U %S' -o $@.time \
+		signoff sim studies/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+		--out build/crossings/$* > $@.part 2>&1; \
+	status=$$?; \
+	cat $@.time >> $@.part; echo "exit_status = $$status" >> $@.part; \
+	grep -h -c -i 'stepping' build/crossings/$*/spec/*/*/run.log | sed 's/^/stepping_notes = /' >> $@.part || true; \
+	mv $@.part $@; exit $$status
+
+# code-1023 error over fixed seeds at tt and ss_cold, and without mismatch, outside CI
+fullscale-seeds: all
+	rm -rf build/fullscale_seeds
+	mkdir -p build/fullscale_seeds
+	/usr/bin/time -f 'cpu_seconds = %U %S' -o build/fullscale_seeds/nominal.time \
+		signoff sim studies/fullscale_seeds.toml fullscale --corner tt,ss_cold --samples 0 -j 1 \
+		--out build/fullscale_seeds/nominal > build/fullscale_seeds/nominal.log 2>&1; \
+	status=$$?; cat build/fullscale_seeds/nominal.log build/fullscale_seeds/nominal.time; exit $$status
+	/usr/bin/time -f 'cpu_seconds = %U %S' -o build/fullscale_seeds/seeds.time \
+		signoff sim studies/fullscale_seeds.toml fullscale --samples 100 -j $(JOBS) \
+		--out build/fullscale_seeds/seeds > build/fullscale_seeds/seeds.log 2>&1; \
+	status=$$?; cat build/fullscale_seeds/seeds.log build/fullscale_seeds/seeds.time; exit $$status
 
 clean:
 	rm -rf build

@@ -36,10 +36,11 @@ def settle_time(time, current, edge, end, final, band):
 
 
 def glitch_charge(time, current, edge, final):
-    """Return the net charge of (current - final) from edge to edge + 25 ns, in coulombs.
+    """Return the net charge of (current - final) over the 25 ns after the clock edge, in coulombs.
 
-    The error is signed and integrated by trapezoids through the simulator's own time points, so a
-    dip and an overshoot cancel in proportion to their areas. final is the held 512, 1 us after the edge.
+    edge is the clock pin's 50 % crossing, and final the held 512 taken 1 ns before the next edge. The
+    signed error is integrated by trapezoids through the simulator's own time points, so a dip and an
+    overshoot cancel in proportion to their areas.
     """
     inside = np.count_nonzero((time > edge) & (time < edge + GLITCH_WINDOW))
     if inside < GLITCH_POINTS:

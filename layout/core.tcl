@@ -106,7 +106,8 @@ proc track_x {col row} {
 # strap heights in a row (local y, upright): vbp over the gate contacts, two vdd lines, one drain strap
 set vbp_line {7.0 7.46}
 set vdd_lines {{-5.5 -4.5} {3.1 4.1}}
-set drain_strap {-1.0 -0.2}
+set drain_y -0.6
+proc mid {line} {return [expr {([lindex $line 0] + [lindex $line 1])/2}]}
 
 # stripes of a device at x: all source and drain contacts on metal1
 proc stripes {x nf} {
@@ -126,7 +127,7 @@ proc dummy_device {x nf yc flip} {
     set half [expr {$nf*$::finger/2.0 + 0.115}]
     rect metal1 [expr {$x-$half}] [ry $yc $flip 6.8] [expr {$x+$half}] [ry $yc $flip 7.44]
     foreach s [stripes $x $nf] {
-        foreach line $::vdd_lines {via1 $s [ry $yc $flip [expr {([lindex $line 0]+[lindex $line 1])/2}]] 0.58}
+        foreach line $::vdd_lines {via1 $s [ry $yc $flip [mid $line]] 0.58}
     }
 }
 
@@ -153,19 +154,18 @@ proc tap_strip {y} {
 # Main array
 set ref_fingers 0
 set dummy_fingers 0
-set all_columns {side 0 1 2 3 centre 4 5 6 7 side}
 foreach row $rows {
     lassign $row name yc flip active
     set orient [expr {$flip ? "v" : "0"}]
 
-    # rows lines: vdd across the whole row, vbp over the gates of active rows
+    # row lines: vdd across the whole row, vbp over the gates of active rows
     foreach line $vdd_lines {
         rect metal2 [expr {-$ring_x-0.45}] [ry $yc $flip [lindex $line 0]] [expr {$ring_x+0.45}] [ry $yc $flip [lindex $line 1]]
-        foreach side {-1 1} {via1 [expr {$side*($ring_x+0.18)}] [ry $yc $flip [expr {([lindex $line 0]+[lindex $line 1])/2}]]}
+        foreach side {-1 1} {via1 [expr {$side*($ring_x+0.18)}] [ry $yc $flip [mid $line]]}
     }
     if {$active} {
         rect metal2 [expr {-$ring_x-3.3}] [ry $yc $flip [lindex $vbp_line 0]] [expr {$ring_x+3.3}] [ry $yc $flip [lindex $vbp_line 1]]
-        foreach side {-1 1} {via2 [expr {$side*($ring_x+3.0)}] [ry $yc $flip 7.23]}
+        foreach side {-1 1} {via2 [expr {$side*($ring_x+3.0)}] [ry $yc $flip [mid $vbp_line]]}
     }
 
     # n-tap strip in the gap beyond the gate contacts (latch-up reach is 15 um)
@@ -185,15 +185,14 @@ foreach row $rows {
     place $pair 0 $yc $orient
     if {$name eq "3" || $name eq "4"} {
         gate_bar 0 2 $yc $flip
-        via1 -1.145 [ry $yc $flip 7.23]
-        via1 1.145 [ry $yc $flip 7.23]
+        foreach x {-1.145 1.145} {via1 $x [ry $yc $flip [mid $vbp_line]]}
         foreach s [stripes 0 2] k {0 1 2} {
             if {$k == 1} {
-                via1 $s [ry $yc $flip -0.6]
-                rect metal2 -0.6 [ry $yc $flip -1.0] 0.6 [ry $yc $flip -0.2]
-                via2 0 [ry $yc $flip -0.6]
+                via1 $s [ry $yc $flip $drain_y]
+                rect metal2 -0.6 [ry $yc $flip [expr {$drain_y-0.4}]] 0.6 [ry $yc $flip [expr {$drain_y+0.4}]]
+                via2 0 [ry $yc $flip $drain_y]
             } else {
-                foreach line $vdd_lines {via1 $s [ry $yc $flip [expr {([lindex $line 0]+[lindex $line 1])/2}]] 0.58}
+                foreach line $vdd_lines {via1 $s [ry $yc $flip [mid $line]] 0.58}
             }
         }
         incr ref_fingers 2
@@ -215,14 +214,14 @@ foreach row $rows {
         gate_bar $x 10 $yc $flip
         foreach s [stripes $x 10] k {0 1 2 3 4 5 6 7 8 9 10} {
             if {$k % 2} {
-                via1 $s [ry $yc $flip -0.6]
+                via1 $s [ry $yc $flip $drain_y]
             } else {
-                foreach line $vdd_lines {via1 $s [ry $yc $flip [expr {([lindex $line 0]+[lindex $line 1])/2}]] 0.58}
+                foreach line $vdd_lines {via1 $s [ry $yc $flip [mid $line]] 0.58}
             }
-            if {$k < 10} {via1 [expr {$s + $finger/2}] [ry $yc $flip 7.23]}
+            if {$k < 10} {via1 [expr {$s + $finger/2}] [ry $yc $flip [mid $vbp_line]]}
         }
-        rect metal2 [expr {$x-9.4}] [ry $yc $flip -1.0] [expr {$x+9.4}] [ry $yc $flip -0.2]
-        via2 [track_x $c $name] [ry $yc $flip -0.6]
+        rect metal2 [expr {$x-9.4}] [ry $yc $flip [expr {$drain_y-0.4}]] [expr {$x+9.4}] [ry $yc $flip [expr {$drain_y+0.4}]]
+        via2 [track_x $c $name] [ry $yc $flip $drain_y]
         lappend quarters([source_of $name $c]) [list $c $name]
     }
 }
@@ -245,15 +244,14 @@ for {set i 0} {$i < 16} {incr i} {
         via3 $x $y
     }
 }
-set ref_bottom [expr {$track_bottom}]
-rect metal3 -0.25 $ref_bottom 0.25 [expr {$row3_y - 0.1}]
+rect metal3 -0.25 $track_bottom 0.25 [expr {$row3_y - 0.1}]
 
 # Divider: two rows of 32 units across the centre, the lower row the upper turned by 180 degrees.
 # Units j, 31-j of both rows form a group whose centroid is the array centre. Groups go to the
 # branches interleaved; the last group holds b1 on a diagonal, b0 and the terminating unit.
 set unit_pitch 5.0        ;# unit 3.6 um wide, stripes of the two rows 0.79 um apart
 set unit_y 5.8            ;# clears the eight branch lines between the rows
-set unit_dummy_y 10.4
+set unit_dummy_y 10.4      ;# unit rows 4.6 um apart
 proc unit_x {j} {return [expr {($j - 15.5)*$::unit_pitch - $::unit_pitch/4}]}
 set groups {b5 b4 b5 b3 b5 b4 b5 b2 b5 b4 b5 b3 b5 b4 b5}
 set lines {div b5 b4 b3 b2 b1 b0 bt}
@@ -362,7 +360,7 @@ foreach x $gaps {
     }
 }
 
-# vdd plate on metal4, fed along its top edge.
+# vdd plate on metal4, fed along its top edge, where its pin lies.
 # Drop between the reference and any main device, at 1.6 mA:
 #   plate 217 um wide, 188 um tall, 0.047 ohm/sq, current drawn evenly over it:
 #   centre to far edge 1.6 mA x 0.047 x 188 / (2 x 217) x 1/4 = 8 uV, centre to top edge 25 uV
@@ -379,9 +377,9 @@ foreach side {-1 1} {
 }
 
 # ports
-pin vdd metal4 -2 [expr {$ring_y}] 2 [expr {$ring_y+0.9}] 1
+pin vdd metal4 [expr {-$ring_x-1.0}] $ring_y [expr {$ring_x+1.0}] [expr {$ring_y+0.9}] 1
 pin vbp metal3 [expr {$ring_x+2.7}] [expr {$vbp_top-1}] [expr {$ring_x+3.3}] $vbp_top 2
-pin ref metal3 -0.25 $ref_bottom 0.25 [expr {$ref_bottom+1}] 3
+pin ref metal3 -0.25 $track_bottom 0.25 [expr {$track_bottom+1}] 3
 for {set i 15} {$i >= 0} {incr i -1} {
     set y [expr {$bus_y0 - $i*$bus_pitch}]
     pin "n\[$i\]" metal4 [expr {-$bus_x}] [expr {$y-0.3}] [expr {-$bus_x+1}] [expr {$y+0.3}] [expr {19-$i}]

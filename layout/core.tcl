@@ -361,13 +361,14 @@ foreach x $gaps {
 }
 
 # vdd plate on metal4, fed along its top edge, where its pin lies.
-# Drop between the reference and any main device, at 1.6 mA:
-#   plate 217 um wide, 188 um tall, 0.047 ohm/sq, current drawn evenly over it:
-#   centre to far edge 1.6 mA x 0.047 x 188 / (2 x 217) x 1/4 = 8 uV, centre to top edge 25 uV
-#   each quarter: 25 uA through two pads of about 220 via3 and 70 via2 cuts (under 0.05 ohm)
-#   and 24 via1 cuts of 4.5 ohm on its source stripes (0.19 ohm), 5 uV
-#   reference pairs share the metal2 lines of their neighbours, under 2 uV more
-#   worst difference about 35 uV, under the 0.3 mV that the full-scale error allows
+# Drop between the reference and any main device at 1.6 mA, for a budget of 0.3 mV:
+#   The plate is 217 um by 188 um at 0.047 ohm/sq and the current is drawn evenly over it, which
+#   gives a scale of 1.6 mA x 0.047 x 188 / 217 = 65 uV. The centre sits 3/8 of it (25 uV) below
+#   the fed edge and the far edge 1/2 of it (33 uV), so the reference is within 25 uV of every row.
+#   A quarter's 25 uA crosses two pads of about 220 via3 and 70 via2 cuts (under 0.05 ohm, 1 uV)
+#   and 24 via1 cuts of 4.5 ohm (0.19 ohm, 5 uV). A reference pair's 5 uA crosses 8 via1 cuts
+#   (0.56 ohm, 3 uV), and the metal2 lines from the pads add under 2 uV.
+#   Worst difference: about 30 uV.
 rect metal4 [expr {-$ring_x-1.0}] [expr {-$ring_y-0.9}] [expr {$ring_x+1.0}] [expr {$ring_y+0.9}]
 
 # vbp straps joining the rows' gate lines at both sides

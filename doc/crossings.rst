@@ -33,18 +33,19 @@ ran once at each crossing without mismatch, with tt beside them for reference.
 The crossings are [[corner]] entries of their own configuration, outside signoff/ so that CI does not run
 them. That configuration includes the project's sign-off configuration, so it runs the same cells, benches
 and limits, and it will simulate the drawn core once the core's layout key is added there. `make crossings`
-runs each bench at each corner through `signoff sim`, three at a time, and prints the figures with the CPU
-seconds of each run (signoff and ngspice together, one core each).
+runs each bench at each corner through `signoff sim`, three at a time unless `JOBS` says otherwise, and
+prints the figures with the CPU seconds of each run (signoff and ngspice together, one core each).
 
 Results
 -------
 
-All figures come from the schematic, from `make crossings` run on 2026-12-20. While it ran, the core's
+All figures come from the schematic, from `make crossings JOBS=2` run on 2026-12-20. While it ran, the core's
 schematic gained its dummy devices, whose four terminals all sit on vdd. The settle runs at tt and at
 ff_hot_low_supply were netlisted before that change and the other ten after it. The dummies carry no current
 and are not in series with anything, so no figure moves, but they add devices to every run.
 
-Every figure meets its row's limit at every crossing.
+Every figure meets its row's limit at every crossing. The smallest main-device Vsd comes from the compliance
+sweep, because the linearity bench of this tree does not print it.
 
 .. list-table:: Compliance, code 1023, out from 0.2 to 0.8 V
    :header-rows: 1

@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/rakmono_logic.spice
 PYTHON ?= python3
 
-.PHONY: all netlists layout logic logic-sim logic-smoke flow test sweep signoff clean crossings fullscale-seeds
+.PHONY: all netlists layout extracted logic logic-sim logic-smoke flow test sweep signoff clean crossings fullscale-seeds
 
-all: netlists logic layout
+all: netlists logic layout extracted
 
 # leaf schematics to SPICE
 netlists: $(NETLISTS)
@@ -29,6 +29,14 @@ build/layout/core.gds: layout/core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# signoff's extraction of the core, each group of parallel fingers written as one device with mult,
+# so that the kit still scales its mismatch by the whole area; the benches simulate this netlist
+extracted: build/layout/core_merged.spice
+
+build/layout/core_merged.spice: build/layout/core.gds build/xschem/core.spice rakmono/extracted.py
+	signoff extract signoff/core.toml core
+	$(PYTHON) -m rakmono.extracted build/extracted/core.spice $@
 
 # decoder and register, synthesised and turned into kit cells
 logic: $(LOGIC)

@@ -37,7 +37,8 @@ the bench or run that now covers it.
    * - R4
      - A reference one tenth as wide as a unit has a lower threshold, and the units copy 3 to 4.4 % low.
      - Serious
-     - Main device of 20 fingers and reference of 2 fingers of the same finger.
+     - Main device and reference made of whole fingers of one finger (20 and 2 in the first cut, 40 and 4
+       of the larger finger since R14).
      - fullscale at every corner
    * - R5
      - At 511 to 512 the out cascode of source 7 turns on from cut-off, and its channel charge comes from the

@@ -44,3 +44,26 @@ at ss_cold. The settle bench took that held 511 as its reference, so the 511 to 
 step was not counted. The tail is a property of switching ahead of the cascodes, so it is left in the circuit
 and printed by the settle bench as drop_tail_lsb (the change from 1 us to 3 us after the drop). The bench
 now holds 511 for 3 us before the measured edge.
+
+Extracted core made every sweep three times slower
+--------------------------------------------------
+
+Magic extracts the drawn core finger by finger: 640 main-device fingers, 4 reference fingers, 64 divider units
+and 296 dummies, 1004 devices where the schematic has 145 instances. With that netlist in the linearity deck,
+ngspice spent 57 s expanding subcircuits before the sweep started, the matrix grew from 2,150 to 6,446
+equations, and one 1024-code sweep at tt took 10.5 CPU-minutes against 3.3 on the schematic. The sign-off needs
+30 of them. The build now writes each group of parallel fingers with equal terminals, width and length as one
+device with mult and m equal to its finger count (rakmono/extracted.py, run by `make extracted` on signoff's
+own extraction). The kit divides a device's mismatch sigma by the square root of its whole area through mult,
+so a merged group draws with the spread of its fingers' sum. A test deck with Magic's own merge, which writes
+only M, gave a 40-finger device the spread of one finger, so that route was not taken. On the merged netlist
+the same sweep gave the same smallest step, DNL, INL and full-scale error to five digits as on the
+finger-by-finger one, in 1.9 CPU-minutes (hand runs of `signoff sim` at tt on both netlists).
+
+Device bypass broke the settle transient
+----------------------------------------
+
+ngspice's bypass option skips a device's evaluation when its terminals have not moved. On a 128-code part
+of the linearity sweep it cut the device load time by almost three and changed no current by more than
+1e-8 LSB. On a copy of the settle deck at tt it read the 511 to 512 settling as 25.1 ns against 9.9 ns, with a
+rise of 1.12 LSB where the step is 0.98. It is therefore used in the DC sweeps only, never in a transient.

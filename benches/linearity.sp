@@ -20,10 +20,18 @@ vout out load 0
 xload load 0 driver_load
 
 * 0.01 LSB is 16 nA on 1.6 mA
-.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu
+* bypass skips the devices whose voltages moved less than the tolerances, which is most of them
+.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu bypass=1
 
 .control
 save i(vout) i(viref)
+
+* HSPICE mode, which the kit's models are read in, solves every point of a DC sweep as a new
+* operating point. We clear it once the netlist is read (it is applied when a command file is
+* read), so that each code starts from the previous code's solution. The solution is the same.
+set ngbehavior=a
+echo "*ng_script" > sweep_mode.ngs
+source sweep_mode.ngs
 dc vcode 0 1023 1
 let iout = i(vout)
 let iref = i(viref)

@@ -16,6 +16,12 @@ EDGE = 100e-12
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG_PINS = (Path(__file__).with_name("analog_pins.spice")).read_text()
 
+# HSPICE mode, which the kit's models are read in, solves every point of a DC sweep as a new operating
+# point. Clearing it after the netlist is read (reading a command file applies it) lets each code start
+# from the previous one's solution. Device bypass is for the static deck only, because in the transient
+# it froze the slow tails and moved landed values by up to 0.4 LSB.
+SWEEP_MODE = ["set ngbehavior=a", 'echo "*ng_script" > sweep_mode.ngs', "source sweep_mode.ngs"]
+
 
 def common(title):
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -83,7 +89,7 @@ def transient_deck():
 def static_deck():
     lines = [common("rakmono ramp codes, DC sweep with the drivers' inputs forced"),
              f".include {ROOT / 'benches/decoded.spice'}", f"vcode code 0 {FIRST}", ANALOG_PINS,
-             ".option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu", ".control", "save i(vout)",
+             ".option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu bypass=1", ".control", "save i(vout)", *SWEEP_MODE,
              f"dc vcode {FIRST} {LAST} 1", "let iout = i(vout)", "set wr_singlescale", "set wr_vecnames",
              "wrdata static.dat iout", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -18,11 +18,18 @@ vdump dump 0 0
 vshift out load 0
 xload load 0 driver_load
 
-.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu
+* bypass skips the devices whose voltages moved less than the tolerances
+.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu bypass=1
 
 .control
 save i(vshift) v(out) v(xdut.n_0) v(xdut.n_1) v(xdut.n_2) v(xdut.n_3) v(xdut.n_4) v(xdut.n_5) v(xdut.n_6) v(xdut.n_7)
 + v(xdut.n_8) v(xdut.n_9) v(xdut.n_10) v(xdut.n_11) v(xdut.n_12) v(xdut.n_13) v(xdut.n_14) v(xdut.n_15) v(vdd)
+
+* HSPICE mode, which the kit's models are read in, solves every point of a DC sweep as a new
+* operating point. Clearing it once the netlist is read lets each point start from the last one.
+set ngbehavior=a
+echo "*ng_script" > sweep_mode.ngs
+source sweep_mode.ngs
 dc vshift -0.8 0.15 0.002
 let iout = i(vshift)
 

@@ -24,7 +24,7 @@ xload load 0 driver_load
 .option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu bypass=1
 
 .control
-save i(vout) i(viref)
+save i(vout) i(viref) v(vdd) v(xdut.n_0) v(xdut.n_1) v(xdut.n_2) v(xdut.n_3) v(xdut.n_4) v(xdut.n_5) v(xdut.n_6) v(xdut.n_7) v(xdut.n_8) v(xdut.n_9) v(xdut.n_10) v(xdut.n_11) v(xdut.n_12) v(xdut.n_13) v(xdut.n_14) v(xdut.n_15)
 
 * HSPICE mode, which the kit's models are read in, solves every point of a DC sweep as a new
 * operating point. We clear it once the netlist is read (it is applied when a command file is
@@ -38,5 +38,14 @@ let iref = i(viref)
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.dat iout iref
+
+* smallest main-device Vsd at code 1023
+let top = length(iout) - 1
+let vsd = v(vdd)[top] - v(xdut.n_0)[top]
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let vsd = min(vsd, v(vdd)[top] - v(xdut.n_$index)[top])
+end
+let main_vsd_mv = 1000 * vsd
+print main_vsd_mv
 .endc
 .end

@@ -43,7 +43,9 @@ xb1 low_src 0 0 bench bench code_1 sky130_fd_sc_hd__buf_2
 xb0 low_src 0 0 bench bench code_0 sky130_fd_sc_hd__buf_2
 
 * landing one code twice (511) shows the tolerance
-.option reltol=1e-5 abstol=1e-12 klu
+* Gear, because trapezoidal steps of 2 to 3 ns rang by +-1.5 LSB from point to point after the carry
+* at ff and 1.62 V and read as 24.6 ns of settling; the waveform settles in 13.7 ns there
+.option reltol=1e-5 abstol=1e-12 klu method=gear
 
 .control
 save i(vout) v(clk)

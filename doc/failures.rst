@@ -67,3 +67,14 @@ ngspice's bypass option skips a device's evaluation when its terminals have not 
 of the linearity sweep it cut the device load time by almost three and changed no current by more than
 1e-8 LSB. On a copy of the settle deck at tt it read the 511 to 512 settling as 25.1 ns against 9.9 ns, with a
 rise of 1.12 LSB where the step is 0.98. It is therefore used in the DC sweeps only, never in a transient.
+
+Trapezoidal ringing read as slow settling
+-----------------------------------------
+
+With the drawn core in place, the settle bench at the crossing of the fast process with 1.62 V and 125 C read
+24.6 ns, where the schematic had read 12.9 ns. The points that ngspice kept between 13 and 25 ns after the
+clock edge were 2 to 3 ns apart and alternated from -1.9 to +0.9 LSB, while the dense points that the clock's
+falling edge forced at 25 ns sat at a steady -0.17 LSB. That is the trapezoidal rule ringing on a stiff node,
+and the settle post interpolated between the ringing points. The settle deck now integrates with Gear, which
+damps it. A copy of that run with Gear read 13.7 ns, and the same change at tt moved 11.1 ns to 10.8 ns, with
+the glitch charge within 1.5 %. Gear costs about 45 % more CPU in this deck.

@@ -21,32 +21,50 @@ uses 3 (`JOBS`).
 Results
 -------
 
-All figures come from the schematic, from `make fullscale-seeds` run on 2026-12-20 with `JOBS=2`. Sigma is
-the sample standard deviation over the 100 seeds.
+The target ran twice on 2026-12-20 with `JOBS=2`. The first run simulated the core from its schematic. The
+second simulated the drawn core from its extraction (each group of parallel fingers merged into one device
+whose mult carries the finger count, so the kit scales its mismatch by the group's whole area), with the rest
+of the DAC from its schematic. The two netlists order their devices differently, so a given seed draws
+differently in each, and only the statistics compare. Sigma is the sample standard deviation over the 100
+seeds.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_cold
+     - tt, schematic
+     - tt, extracted core
+     - ss_cold, schematic
+     - ss_cold, extracted core
    * - No mismatch (%)
      - +0.048
+     - +0.049
      - +0.304
+     - +0.244
    * - Mean over 100 seeds (%)
      - +0.116
+     - -0.087
      - +0.381
+     - +0.088
    * - Mean less the no-mismatch figure (%)
      - +0.068
+     - -0.136
      - +0.077
+     - -0.156
    * - Sigma (%)
      - 0.864
+     - 0.802
      - 0.992
+     - 0.918
    * - Least and greatest (%)
-     - -1.89 (seed 5), +1.99 (seed 28)
-     - -1.95 (seed 5), +2.51 (seed 28)
+     - -1.89, +1.99
+     - -2.08, +2.32
+     - -1.95, +2.51
+     - -2.11, +2.84
    * - Reference pin current (uA)
      - 10.007
+     - 10.007
+     - 10.004
      - 10.004
 
 .. list-table::
@@ -54,24 +72,25 @@ the sample standard deviation over the 100 seeds.
 
    * - Requirement
      - Limit
-     - Worst figure
+     - Worst figure, extracted core
      - Status
    * - Specification, code-1023 current against 159.84 times the reference
      - within 4 %
-     - +2.51 % (ss_cold, seed 28)
-     - met, schematic
+     - +2.84 % (ss_cold, seed 4)
+     - met
    * - Budget, sigma
      - at most 1.2 %
-     - 0.992 % (ss_cold)
-     - met, schematic
+     - 0.918 % (ss_cold)
+     - met
    * - Budget, mean against the no-mismatch run
      - within 0.5 %
-     - +0.077 % (ss_cold)
-     - met, schematic
+     - -0.156 % (ss_cold)
+     - met
 
-With 100 seeds the sigma is known to about 7 %, and the 95 % interval of the ss_cold figure, 0.87 % to
-1.15 %, stays under the budget. The mean's own spread is about 0.1 %. The worst seed stays 1.49 % inside
-the specification's 4 %.
+With 100 seeds the sigma is known to about 7 %, so the 95 % interval of the ss_cold figure on the extracted
+core, 0.81 % to 1.07 %, stays under the budget. The mean's own spread is about 0.1 %. The worst seed
+stays 1.16 % inside the specification's 4 %. For comparison, the second design review's 40-seed run on the
+first cut, with its 2-finger reference, gave a sigma of 1.71 % at tt.
 
-The 200 seeded runs took 629 CPU seconds (3.1 s each) and the two runs without mismatch 10 s, counting signoff
-and ngspice together.
+The 200 seeded runs took 629 CPU seconds on the schematic and 321 on the extracted core (3.1 and 1.6 s each),
+counting signoff and ngspice together.

@@ -66,6 +66,7 @@ sweep: all
 	signoff sim signoff/rakmono.toml linearity --corner tt --samples 0
 
 signoff: all
+	signoff run signoff/core.toml
 	signoff run signoff/rakmono.toml
 
 # crossings of the specification's ranges, with tt beside them, outside CI

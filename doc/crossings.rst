@@ -32,20 +32,17 @@ ran once at each crossing without mismatch, with tt beside them for reference.
 
 The crossings are [[corner]] entries of their own configuration, outside signoff/ so that CI does not run
 them. That configuration includes the project's sign-off configuration, so it runs the same cells, benches
-and limits, and it will simulate the drawn core once the core's layout key is added there. `make crossings`
+and limits, and it simulates the drawn core from its extraction, as the sign-off does. `make crossings`
 runs each bench at each corner through `signoff sim`, three at a time unless `JOBS` says otherwise, and
 prints the figures with the CPU seconds of each run (signoff and ngspice together, one core each).
 
 Results
 -------
 
-All figures come from the schematic, from `make crossings JOBS=2` run on 2026-12-20. While it ran, the core's
-schematic gained its dummy devices, whose four terminals all sit on vdd. The settle runs at tt and at
-ff_hot_low_supply were netlisted before that change and the other ten after it. The dummies carry no current
-and are not in series with anything, so no figure moves, but they add devices to every run.
-
-Every figure meets its row's limit at every crossing. The smallest main-device Vsd comes from the compliance
-sweep, because the linearity bench of this tree does not print it.
+The figures below come from `make crossings JOBS=3` run on 2026-12-20 on the drawn core's extraction, with
+the rest of the DAC from its schematic. The settle runs were repeated the same day with `make` on their four
+logs, after the settle deck moved to Gear integration (see the design failures). A first run on the schematic
+core, earlier that day, met every limit too. Every figure meets its row's limit at every crossing.
 
 .. list-table:: Compliance, code 1023, out from 0.2 to 0.8 V
    :header-rows: 1
@@ -57,19 +54,19 @@ sweep, because the linearity bench of this tree does not print it.
    * - tt
      - 0.0040
      - 273
-     - 116
+     - 73
    * - ff_hot_low_supply
-     - 0.0121
-     - 230
-     - 138
+     - 0.0122
+     - 229
+     - 34
    * - ss_cold_low_rc
-     - 0.0254
+     - 0.0253
      - 137
-     - 119
+     - 34
    * - ff_hot_high_rc
      - 0.0029
-     - 388
-     - 196
+     - 387
+     - 31
 
 .. list-table:: Linearity, all 1024 codes, no mismatch
    :header-rows: 1
@@ -79,31 +76,36 @@ sweep, because the linearity bench of this tree does not print it.
      - Largest \|DNL\| (LSB), at most 0.8
      - Full-scale error (%), within 4
      - Reference pin current (uA)
+     - Main-device Vsd at code 1023 (mV)
      - CPU (s)
    * - tt
      - 0.9965
      - 0.0035
-     - +0.048
+     - +0.049
      - 10.007
-     - 204
+     - 273
+     - 56
    * - ff_hot_low_supply
      - 0.9948
      - 0.0053
-     - +0.072
+     - +0.115
      - 10.007
-     - 253
+     - 230
+     - 43
    * - ss_cold_low_rc
-     - 0.9975
-     - 0.0033
-     - +0.436
+     - 0.9976
+     - 0.0024
+     - +0.378
      - 10.004
-     - 226
+     - 137
+     - 49
    * - ff_hot_high_rc
      - 0.9958
      - 0.0042
-     - -0.010
+     - +0.033
      - 10.010
-     - 402
+     - 387
+     - 42
 
 .. list-table:: Settle, through the register
    :header-rows: 1
@@ -116,47 +118,51 @@ sweep, because the linearity bench of this tree does not print it.
      - Glitch (pC)
      - CPU (s)
    * - tt
-     - 9.9
-     - 0.98
-     - 53.8
-     - 0.22
+     - 10.8
+     - 0.99
+     - 52.9
+     - 0.25
      - 0.91
-     - 239
+     - 211
    * - ff_hot_low_supply
-     - 12.9
+     - 13.7
      - 0.97
-     - 55.4
-     - 0.31
+     - 53.8
+     - 0.33
      - 1.86
-     - 224
+     - 191
    * - ss_cold_low_rc
-     - 12.6
-     - 0.89
-     - 40.0
-     - 0.97
-     - 0.64
-     - 198
-   * - ff_hot_high_rc
-     - 12.5
+     - 11.8
+     - 0.88
+     - 39.3
      - 0.98
-     - 58.5
-     - 0.16
-     - 1.22
-     - 167
+     - 0.63
+     - 213
+   * - ff_hot_high_rc
+     - 13.2
+     - 0.99
+     - 56.5
+     - 0.19
+     - 1.21
+     - 206
 
 Convergence and run time
 ------------------------
 
-No DC sweep needed gmin or source stepping at any point. Each settle run needed dynamic gmin stepping once,
-for its initial operating point, at tt as at every crossing. The slowest run is linearity at ff_hot_high_rc,
-at twice its tt time, and compliance there takes 1.7 times its tt time. No run took many times its tt time,
-so none counts as a failure on that account.
+No DC sweep needed gmin or source stepping at any point. Each settle run needs dynamic gmin stepping once,
+for its initial operating point, at tt as at every crossing. No crossing run took noticeably longer than its
+tt run. The compliance run at tt shared the machine with the three settle runs that started with it, which
+is why it reads twice the others.
 
 Notes
 -----
 
-At ss_cold_low_rc the rise from 511 to 512 reads 0.89 LSB, because the 1/t tail of the out cascodes left by
-the 1023 to 511 step still moves the held 511 by 0.97 LSB between 1 us and 3 us after it. The rise is still
+At ff_hot_low_supply the first settle run on the extracted core, still with trapezoidal integration, read
+24.6 ns. That figure came from the integration ringing between widely spaced points after the carry, not
+from the circuit, and the Gear run reads 13.7 ns. It is the crossing with the least settling margin, 11.3 ns.
+
+At ss_cold_low_rc the rise from 511 to 512 reads 0.88 LSB, because the 1/t tail of the out cascodes left by
+the 1023 to 511 step still moves the held 511 by 0.98 LSB between 1 us and 3 us after it. The rise is still
 above the bench's 0.5 LSB floor, so the settling time counts. The glitch at the carry is largest at
 ff_hot_low_supply (1.86 pC, twice that at tt). Where it comes from is described in the note on the glitch at
 the 511 to 512 carry. No row of the specification holds either figure.

@@ -151,8 +151,8 @@ Convergence and run time
 
 No DC sweep needed gmin or source stepping at any point. Each settle run needs dynamic gmin stepping once,
 for its initial operating point, at tt as at every crossing. No crossing run took noticeably longer than its
-tt run. The compliance run at tt shared the machine with the three settle runs that started with it, which
-is why it reads twice the others.
+tt run. The compliance run at tt took twice the CPU time of the other three compliance runs, and the cause
+was not looked into.
 
 Notes
 -----

@@ -102,13 +102,13 @@ plate in layout/core.tcl), because the capacitance-only extraction cannot show i
      - `signoff extract signoff/core.toml core`, 2026-12-20
 
 The main devices take 17,920 um2 of gate, four times the first cut's 4,480 um2, for a full-scale sigma under
-1 % where the first cut's was 1.7 %.
+1 % (`make fullscale-seeds`) where the first cut's was 1.7 % (the second design review's 40-seed run).
 
 Magic extracts the core finger by finger (1004 devices, 296 of them dummies). The build writes each group of
 parallel fingers with equal terminals as one device whose mult carries the finger count, so that the kit
 scales its mismatch by the group's whole area, and the DAC's benches simulate that netlist. On it, a nominal
 sweep at tt gave the same smallest step, DNL, INL and full-scale error to five digits as on the
-finger-by-finger netlist, in a fifth of the CPU time.
+finger-by-finger netlist, in a fifth of the CPU time (hand runs of `signoff sim` at tt, 2026-12-20).
 
 Performance
 -----------
@@ -176,7 +176,8 @@ The full-scale current follows the reference. `make fullscale-seeds` (2026-12-20
 fixed seeds at tt and at ss_cold on the extracted core and measured a sigma of 0.80 % and 0.92 %, means
 within 0.16 % of the runs without mismatch, and a worst seed of +2.84 %, against the specification's 4 %
 (the full-scale seeds note has both its runs). Untrimmed endpoint INL over the sign-off run's samples reached
-1.00 LSB (ss_cold), set by the unit sources' mismatch. The first cut's smaller devices reached 1.83 LSB there.
+1.00 LSB (ss_cold), set by the unit sources' mismatch. The first cut's smaller devices reached 1.83 LSB there
+in its own sign-off run.
 DNL is set by the divider's units and stayed within 0.34 LSB.
 
 Crossings of the ranges

@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/rakmono_logic.spice
 PYTHON ?= python3
 
-.PHONY: all netlists layout extracted logic logic-sim logic-smoke flow test sweep signoff clean crossings fullscale-seeds
+.PHONY: all netlists layout extracted logic logic-sim logic-smoke flow symbol test sweep signoff clean crossings fullscale-seeds
 
-all: netlists logic layout extracted
+all: netlists logic layout extracted symbol
 
 # leaf schematics to SPICE
 netlists: $(NETLISTS)
@@ -19,6 +19,14 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# the DAC's symbol, netlisted by xschem, against .subckt rakmono and the datasheet's Ports table
+symbol: build/symbol/rakmono.checked
+
+build/symbol/rakmono.checked: xschem/rakmono.sym spice/rakmono.spice doc/datasheet.rst rakmono/symbol.py
+	$(PYTHON) -m rakmono.symbol xschem/rakmono.sym spice/rakmono.spice doc/datasheet.rst \
+		--xschemrc $(XSCHEMRC) --work build/symbol
+	touch $@
 
 # core layout from its Magic script; magic exits 0 on a script error, so the GDS is checked
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -49,10 +49,10 @@ build/layout/core_merged.spice: build/layout/core.gds build/xschem/core.spice ra
 # decoder and register, synthesised and turned into kit cells
 logic: $(LOGIC)
 
-build/logic/rakmono_logic.v: rtl/rakmono_logic.sv rtl/synth.sh
+build/logic/rakmono_logic.v build/logic/rakmono_logic.json &: rtl/rakmono_logic.sv rtl/synth.sh
 	bash rtl/synth.sh
 
-$(LOGIC): build/logic/rakmono_logic.v rakmono/gatenet.py
+$(LOGIC): build/logic/rakmono_logic.json rakmono/gatenet.py
 	$(PYTHON) -m rakmono.gatenet $< $@
 
 logic-sim:

@@ -12,7 +12,7 @@ fi
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 out=build/logic
 mkdir -p "$out"
-rm -f "$out/rakmono_logic.v" "$out/synth_stat.txt"
+rm -f "$out/rakmono_logic.v" "$out/rakmono_logic.json" "$out/synth_stat.txt"
 
 # abc hangs when TMPDIR points elsewhere
 export TMPDIR=/tmp
@@ -46,4 +46,13 @@ yosys -q -l "$out/synth.log" -p "
     check -assert
     tee -o $out/synth_stat.txt stat -liberty $liberty
     write_verilog -noattr -noexpr -nohex -nodec $out/rakmono_logic.v
+
+    # The JSON netlist is read back from the Verilog, so that its cells and nets keep the
+    # names of the netlist that the flow routes. The Liberty cells that it uses stay in it
+    # as blackboxes, which give the directions of unconnected pins.
+    design -reset
+    read_liberty -lib $liberty
+    read_verilog $out/rakmono_logic.v
+    hierarchy -check -top rakmono_logic -purge_lib
+    write_json $out/rakmono_logic.json
 "

@@ -1,6 +1,8 @@
 """Tests of the gate netlist converter against the kit's own cell pin order."""
 
+import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+KIT = Path("sky130A/libs.ref/sky130_fd_sc_hd")
 
 # Connections of tests/cases/gatenet_small.v, pin by pin
 SMALL_INSTANCES = {
@@ -24,11 +27,25 @@ SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 
 @pytest.fixture(scope="module")
-def kit_spice():
+def kit():
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT must point at the kit"
-    path = Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    assert path.is_file(), f"kit SPICE file missing: {path}"
+    kit = Path(root) / KIT
+    assert (kit / "spice/sky130_fd_sc_hd.spice").is_file(), f"kit SPICE file missing under {kit}"
+    return kit
+
+
+@pytest.fixture(scope="module")
+def small_json(kit, tmp_path_factory):
+    """The small case as Yosys's JSON, read back as rtl/synth.sh reads back the synthesised Verilog."""
+    assert shutil.which("yosys"), "yosys not found"
+    path = tmp_path_factory.mktemp("gatenet") / "gatenet_small.json"
+    liberty = kit / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    script = (f"read_liberty -lib {liberty}; read_verilog {CASES / 'gatenet_small.v'}; "
+              f"hierarchy -check -top gatenet_small -purge_lib; write_json {path}")
+    result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True,
+                            env={**os.environ, "TMPDIR": "/tmp"}, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
     return path
 
 
@@ -47,23 +64,14 @@ def subckt_pins(path, cell):
     raise AssertionError(f"{cell} not in {path}")
 
 
-def run(case, output):
-    return subprocess.run([sys.executable, "-m", "rakmono.gatenet", str(case), str(output)],
+def run(netlist, output, *options):
+    return subprocess.run([sys.executable, "-m", "rakmono.gatenet", str(netlist), str(output), *options],
                           cwd=ROOT, capture_output=True, text=True)
 
 
-def variant(folder, name, old, new):
-    """The small netlist with one line changed, written under the case's own name."""
-    text = (CASES / "gatenet_small.v").read_text()
-    assert text.count(old) == 1, old
-    path = folder / name
-    path.write_text(text.replace(old, new))
-    return path
-
-
-def test_small_netlist_pin_by_pin(tmp_path, kit_spice):
+def test_small_netlist_pin_by_pin(tmp_path, kit, small_json):
     output = tmp_path / "small.spice"
-    result = run(CASES / "gatenet_small.v", output)
+    result = run(small_json, output)
     assert result.returncode == 0, result.stderr
     lines = [line for line in output.read_text().splitlines() if line and not line.startswith("*")]
 
@@ -76,7 +84,7 @@ def test_small_netlist_pin_by_pin(tmp_path, kit_spice):
     for name, (cell, pins) in SMALL_INSTANCES.items():
         nodes = instances[name]
         assert nodes[-1] == cell
-        order = subckt_pins(kit_spice, cell)
+        order = subckt_pins(kit / "spice/sky130_fd_sc_hd.spice", cell)
         assert len(nodes) - 1 == len(order), name
         for pin, node in zip(order, nodes[:-1], strict=True):
             assert node == {**SUPPLY, **pins}[pin], f"{name} pin {pin}"
@@ -86,30 +94,75 @@ def test_small_netlist_pin_by_pin(tmp_path, kit_spice):
     assert links == [["copy", "q_0", "0"], ["tie_high", "vdd", "0"]]
 
 
-@pytest.mark.parametrize("case, old, new, message", [
-    ("gatenet_unknown_cell.v", "  sky130_fd_sc_hd__nand2_1 _3_ (", "  nokit_nand2_1 _3_ (",
-     "unknown cell 'nokit_nand2_1'"),
-    ("gatenet_absent_cell.v", "  sky130_fd_sc_hd__nand2_1 _3_ (", "  sky130_fd_sc_hd__nokit_1 _3_ (",
-     "'sky130_fd_sc_hd__nokit_1' is not defined in the kit"),
-    ("gatenet_garbled.v", "    .A(d[1]),", "    .A(d[1]) %% .C(d[0]),", "gatenet_garbled.v:27: cannot parse"),
-    ("gatenet_expression.v", "  assign both = _0_;", "  assign both = _0_ & d[0];",
-     "gatenet_expression.v:23: cannot parse"),
-    ("gatenet_missing_pin.v", "    .B(d[0]),\n", "", "pin B of 'sky130_fd_sc_hd__nand2_1' is not connected"),
-    ("gatenet_unknown_pin.v", "    .Y(_1_)", "    .Z(_1_)", "has no pin Z"),
+def set_type(cell_type):
+    def edit(module):
+        module["cells"]["_3_"]["type"] = cell_type
+    return edit
+
+
+def drop_pin_b(module):
+    del module["cells"]["_3_"]["connections"]["B"]
+
+
+def rename_pin_y(module):
+    connections = module["cells"]["u_inv[0].cell"]["connections"]
+    connections["Z"] = connections.pop("Y")
+
+
+def drop_connections(module):
+    del module["cells"]["_3_"]["connections"]
+
+
+def undefined_bit(module):
+    module["cells"]["_3_"]["connections"]["A"] = ["x"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (set_type("nokit_nand2_1"), "instance '_3_': unknown cell 'nokit_nand2_1'"),
+    (set_type("sky130_fd_sc_hd__nokit_1"), "'sky130_fd_sc_hd__nokit_1' is not defined in the kit"),
+    (drop_pin_b, "pin B of 'sky130_fd_sc_hd__nand2_1' is not connected"),
+    (rename_pin_y, "instance 'u_inv[0].cell': cell 'sky130_fd_sc_hd__inv_1' has no pin Z"),
+    (drop_connections, "instance '_3_': 'connections' is missing"),
+    (undefined_bit, "pin A is on bit 'x', which is no net or constant"),
 ])
-def test_bad_netlist_fails(tmp_path, kit_spice, case, old, new, message):
+def test_bad_netlist_fails(tmp_path, small_json, edit, message):
+    design = json.loads(small_json.read_text())
+    edit(design["modules"]["gatenet_small"])
+    netlist = tmp_path / "bad.json"
+    netlist.write_text(json.dumps(design, indent=2))
     output = tmp_path / "bad.spice"
-    result = run(variant(tmp_path, case, old, new), output)
+    result = run(netlist, output)
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()
 
 
-def test_missing_kit_file_fails(tmp_path):
+@pytest.mark.parametrize("garble", [
+    lambda text: text[:len(text) // 2],
+    lambda text: text.replace('"connections": {', '"connections": {,', 1),
+    lambda text: "",
+], ids=["truncated", "stray comma", "empty"])
+def test_garbled_netlist_fails(tmp_path, small_json, garble):
+    netlist = tmp_path / "bad.json"
+    netlist.write_text(garble(small_json.read_text()))
+    output = tmp_path / "bad.spice"
+    result = run(netlist, output)
+    assert result.returncode != 0
+    assert f"{netlist}:" in result.stderr and "not valid JSON" in result.stderr
+    assert not output.exists()
+
+
+def test_missing_netlist_fails(tmp_path):
     output = tmp_path / "small.spice"
-    result = subprocess.run([sys.executable, "-m", "rakmono.gatenet", str(CASES / "gatenet_small.v"),
-                             str(output), "--kit-spice", str(tmp_path / "nokit.spice")],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = run(tmp_path / "none.json", output)
+    assert result.returncode != 0
+    assert "cannot read netlist" in result.stderr
+    assert not output.exists()
+
+
+def test_missing_kit_file_fails(tmp_path, small_json):
+    output = tmp_path / "small.spice"
+    result = run(small_json, output, "--kit-spice", str(tmp_path / "nokit.spice"))
     assert result.returncode != 0
     assert "cannot read kit SPICE file" in result.stderr
     assert not output.exists()

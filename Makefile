@@ -7,9 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/rakmono_logic.spice
 PYTHON ?= python3
 
-.PHONY: all netlists layout extracted logic logic-sim logic-smoke flow symbol test sweep signoff clean crossings fullscale-seeds
+.PHONY: all netlists layout extracted model seeds logic logic-sim logic-smoke flow symbol test sweep signoff clean crossings fullscale-seeds
 
-all: netlists logic layout extracted symbol
+all: netlists logic layout extracted model symbol
 
 # leaf schematics to SPICE
 netlists: $(NETLISTS)
@@ -45,6 +45,13 @@ extracted: build/layout/core_merged.spice
 build/layout/core_merged.spice: build/layout/core.gds build/xschem/core.spice rakmono/extracted.py
 	signoff extract signoff/core.toml core
 	$(PYTHON) -m rakmono.extracted build/extracted/core.spice $@
+
+# Verilog-A model, compiled for ngspice
+model: build/model/rakmono.osdi
+
+build/model/rakmono.osdi: model/rakmono.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # decoder and register, synthesised and turned into kit cells
 logic: $(LOGIC)
@@ -115,5 +122,17 @@ fullscale-seeds: all
 		--out build/fullscale_seeds/seeds > build/fullscale_seeds/seeds.log 2>&1; \
 	status=$$?; cat build/fullscale_seeds/seeds.log build/fullscale_seeds/seeds.time; exit $$status
 
+# the model's linearity over fixed seeds at tt and ss_cold, block runs and model sweep only, outside CI
+SEEDS ?= 300
+seeds: all
+	rm -rf build/seeds
+	mkdir -p build/seeds
+	/usr/bin/time -f 'cpu_seconds = %U %S' -o build/seeds/seeds.time \
+		signoff sim studies/model_seeds.toml model_seeds --corner tt,ss_cold --samples $(SEEDS) -j $(JOBS) \
+		--out build/seeds/run > build/seeds/seeds.log 2>&1; \
+	status=$$?; tail -4 build/seeds/seeds.log; cat build/seeds/seeds.time; exit $$status
+	$(PYTHON) -m rakmono.seeds build/seeds/run/spec/values.csv --least $(SEEDS) --plot doc/model_seeds.png
+
 clean:
 	rm -rf build
+

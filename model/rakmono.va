@@ -1,0 +1,144 @@
+// rakmono: output current against code, with parameters from block runs at one corner and seed
+
+`include "disciplines.vams"
+
+module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code_4, code_3, code_2, code_1, code_0);
+    inout vdd, vss, out, dump;
+    input code_9, code_8, code_7, code_6, code_5, code_4, code_3, code_2, code_1, code_0;
+    electrical vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code_4, code_3, code_2, code_1, code_0;
+    electrical level;
+
+    // sources in the output state, at 0 V on out
+    parameter real output_current_0 = 100e-6 from (0:inf);  // A
+    parameter real output_current_1 = 100e-6 from (0:inf);  // A
+    parameter real output_current_2 = 100e-6 from (0:inf);  // A
+    parameter real output_current_3 = 100e-6 from (0:inf);  // A
+    parameter real output_current_4 = 100e-6 from (0:inf);  // A
+    parameter real output_current_5 = 100e-6 from (0:inf);  // A
+    parameter real output_current_6 = 100e-6 from (0:inf);  // A
+    parameter real output_current_7 = 100e-6 from (0:inf);  // A
+    parameter real output_current_8 = 100e-6 from (0:inf);  // A
+    parameter real output_current_9 = 100e-6 from (0:inf);  // A
+    parameter real output_current_10 = 100e-6 from (0:inf);  // A
+    parameter real output_current_11 = 100e-6 from (0:inf);  // A
+    parameter real output_current_12 = 100e-6 from (0:inf);  // A
+    parameter real output_current_13 = 100e-6 from (0:inf);  // A
+    parameter real output_current_14 = 100e-6 from (0:inf);  // A
+    parameter real output_current_15 = 100e-6 from (0:inf);  // A
+
+    // sources feeding the divider
+    parameter real divider_current_0 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_1 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_2 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_3 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_4 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_5 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_6 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_7 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_8 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_9 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_10 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_11 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_12 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_13 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_14 = 100e-6 from (0:inf);  // A
+    parameter real divider_current_15 = 100e-6 from (0:inf);  // A
+
+    // divider branches with one source feeding them
+    parameter real branch_current_32 = 32*1.5625e-6 from (0:inf);  // A
+    parameter real branch_current_16 = 16*1.5625e-6 from (0:inf);  // A
+    parameter real branch_current_8 = 8*1.5625e-6 from (0:inf);  // A
+    parameter real branch_current_4 = 4*1.5625e-6 from (0:inf);  // A
+    parameter real branch_current_2 = 2*1.5625e-6 from (0:inf);  // A
+    parameter real branch_current_1 = 1*1.5625e-6 from (0:inf);  // A
+    parameter real terminating_current = 1.5625e-6 from (0:inf);  // A
+
+    parameter real output_conductance = 0 from [0:inf);  // S, each source in the output state
+    parameter real settling_time_constant = 5e-9 from (0:inf);  // s
+
+    real threshold, total, below, steered, share, divided, target;
+    integer segment;
+
+    analog begin
+        // no register here: out follows the code pins
+        threshold = V(vdd, vss) / 2;
+        segment = 8 * (V(code_9, vss) > threshold) + 4 * (V(code_8, vss) > threshold)
+                + 2 * (V(code_7, vss) > threshold) + (V(code_6, vss) > threshold);
+
+        // sources below the segment, all at out
+        below = 0;
+        if (segment > 0) below = below + output_current_0;
+        if (segment > 1) below = below + output_current_1;
+        if (segment > 2) below = below + output_current_2;
+        if (segment > 3) below = below + output_current_3;
+        if (segment > 4) below = below + output_current_4;
+        if (segment > 5) below = below + output_current_5;
+        if (segment > 6) below = below + output_current_6;
+        if (segment > 7) below = below + output_current_7;
+        if (segment > 8) below = below + output_current_8;
+        if (segment > 9) below = below + output_current_9;
+        if (segment > 10) below = below + output_current_10;
+        if (segment > 11) below = below + output_current_11;
+        if (segment > 12) below = below + output_current_12;
+        if (segment > 13) below = below + output_current_13;
+        if (segment > 14) below = below + output_current_14;
+
+        // the segment's source, through the divider
+        case (segment)
+            0: divided = divider_current_0;
+            1: divided = divider_current_1;
+            2: divided = divider_current_2;
+            3: divided = divider_current_3;
+            4: divided = divider_current_4;
+            5: divided = divider_current_5;
+            6: divided = divider_current_6;
+            7: divided = divider_current_7;
+            8: divided = divider_current_8;
+            9: divided = divider_current_9;
+            10: divided = divider_current_10;
+            11: divided = divider_current_11;
+            12: divided = divider_current_12;
+            13: divided = divider_current_13;
+            14: divided = divider_current_14;
+            15: divided = divider_current_15;
+        endcase
+
+        // branches that the fine bits steer to out
+        steered = 0;
+        if (V(code_5, vss) > threshold) steered = steered + branch_current_32;
+        if (V(code_4, vss) > threshold) steered = steered + branch_current_16;
+        if (V(code_3, vss) > threshold) steered = steered + branch_current_8;
+        if (V(code_2, vss) > threshold) steered = steered + branch_current_4;
+        if (V(code_1, vss) > threshold) steered = steered + branch_current_2;
+        if (V(code_0, vss) > threshold) steered = steered + branch_current_1;
+        share = steered / (branch_current_32 + branch_current_16 + branch_current_8 + branch_current_4
+                           + branch_current_2 + branch_current_1 + terminating_current);
+        target = below + divided * share;
+
+        // all that is not at out goes to dump
+        total = divided;
+        if (segment != 0) total = total + output_current_0;
+        if (segment != 1) total = total + output_current_1;
+        if (segment != 2) total = total + output_current_2;
+        if (segment != 3) total = total + output_current_3;
+        if (segment != 4) total = total + output_current_4;
+        if (segment != 5) total = total + output_current_5;
+        if (segment != 6) total = total + output_current_6;
+        if (segment != 7) total = total + output_current_7;
+        if (segment != 8) total = total + output_current_8;
+        if (segment != 9) total = total + output_current_9;
+        if (segment != 10) total = total + output_current_10;
+        if (segment != 11) total = total + output_current_11;
+        if (segment != 12) total = total + output_current_12;
+        if (segment != 13) total = total + output_current_13;
+        if (segment != 14) total = total + output_current_14;
+        if (segment != 15) total = total + output_current_15;
+
+        // first-order settling, with level holding the output current at 1 V per mA
+        I(level) <+ V(level) - 1e3 * target;
+        I(level) <+ ddt(settling_time_constant * V(level));
+
+        I(vdd, out) <+ 1e-3 * V(level) - segment * output_conductance * V(out, vss);
+        I(vdd, dump) <+ total - 1e-3 * V(level);
+    end
+endmodule

@@ -1,0 +1,116 @@
+"""Statistics of the model's many-seed run: distributions and the share of seeds that meet each row."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rakmono.sweep import DataError
+
+largest = np.max
+smallest = np.min
+farthest = lambda seeds: seeds[np.argmax(np.abs(seeds))]
+
+# figure: its row in the study, its worst seed, and the specification's rows that a seed is held to
+FIGURES = {
+    "max_dnl_lsb": ("seeds_dnl", largest, [("dnl", None, 0.8), ("dnl_stretch", None, 0.5)]),
+    "min_step_lsb": ("seeds_monotonic", smallest, [("monotonic", 0.01, None)]),
+    "inl_lsb": ("seeds_inl", largest, [("model_inl (stretch)", None, 1.0)]),
+    "fullscale_error_pct": ("seeds_fullscale", farthest, [("fullscale", -4.0, 4.0)]),
+}
+CORNERS = ("tt", "ss_cold")
+
+
+def read_values(path, least):
+    """Return {(row, corner): array of per-seed values} from signoff's values.csv."""
+    try:
+        with open(path, newline="") as file:
+            records = list(csv.DictReader(file))
+    except OSError as error:
+        raise DataError(f"{path}: cannot read: {error.strerror}") from None
+    if not records or not {"row", "where", "value"} <= set(records[0]):
+        raise DataError(f"{path}: no row, where and value columns")
+
+    values = {}
+    for number, record in enumerate(records, 2):
+        words = record["where"].split()
+        if len(words) != 3 or words[1] != "sample":
+            raise DataError(f"{path}: line {number}: where {record['where']!r} is not 'CORNER sample N'")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise DataError(f"{path}: line {number}: value {record['value']!r} is not a number") from None
+        if not np.isfinite(value):
+            raise DataError(f"{path}: line {number}: value {record['value']} is not finite")
+        values.setdefault((record["row"], words[0]), []).append(value)
+
+    for row, _, _ in FIGURES.values():
+        for corner in CORNERS:
+            count = len(values.get((row, corner), []))
+            if count < least:
+                raise DataError(f"{path}: row {row} has {count} seeds at {corner}, expected at least {least}")
+    return {key: np.array(seeds) for key, seeds in values.items()}
+
+
+def statistics(values):
+    """Return a list of dicts, one per figure and corner: mean, sigma, worst and the shares that meet."""
+    table = []
+    for name, (row, worst, limits) in FIGURES.items():
+        for corner in CORNERS:
+            seeds = values[(row, corner)]
+            shares = {}
+            for label, least, most in limits:
+                meets = np.ones(seeds.size, dtype=bool)
+                if least is not None:
+                    meets &= seeds >= least
+                if most is not None:
+                    meets &= seeds <= most
+                shares[label] = meets.mean()
+            table.append({"figure": name, "corner": corner, "seeds": seeds.size, "mean": seeds.mean(),
+                          "sigma": seeds.std(ddof=1), "worst": worst(seeds), "shares": shares})
+    return table
+
+
+def plot(values, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(7, 2.6))
+    for axis, (name, label) in zip(axes, [("seeds_dnl", "largest |DNL| (LSB)"), ("seeds_inl", "endpoint INL (LSB)")]):
+        bins = np.linspace(0, max(values[(name, corner)].max() for corner in CORNERS) * 1.05, 30)
+        for corner in CORNERS:
+            axis.hist(values[(name, corner)], bins=bins, histtype="step", label=corner)
+        axis.set_xlabel(label)
+        axis.set_ylabel("seeds")
+    axes[0].legend(frameon=False)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="values.csv of the many-seed run")
+    parser.add_argument("--least", type=int, default=300, help="fewest seeds a corner must have")
+    parser.add_argument("--plot", help="histogram PNG to write")
+    args = parser.parse_args(argv)
+    try:
+        values = read_values(args.values, args.least)
+    except DataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print("from the Verilog-A model over fixed seeds:")
+    for entry in statistics(values):
+        shares = ", ".join(f"{label} {share * 100:.1f} %" for label, share in entry["shares"].items())
+        print(f"{entry['figure']} at {entry['corner']}, {entry['seeds']} seeds: mean {entry['mean']:.4g}, "
+              f"sigma {entry['sigma']:.4g}, worst {entry['worst']:.4g}, meeting {shares}")
+    if args.plot:
+        plot(values, Path(args.plot))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -78,3 +78,25 @@ falling edge forced at 25 ns sat at a steady -0.17 LSB. That is the trapezoidal 
 and the settle post interpolated between the ringing points. The settle deck now integrates with Gear, which
 damps it. A copy of that run with Gear read 13.7 ns, and the same change at tt moved 11.1 ns to 10.8 ns, with
 the glitch charge within 1.5 %. Gear costs about 45 % more CPU in this deck.
+
+Block runs counted the switches' leakage as current
+---------------------------------------------------
+
+The first model bench took each source's current as the output current with that source alone at out, and
+each branch's current as the output current with that branch alone at out. At tt and ss_cold the model met
+the transistors within 0.005 LSB, but at ff_hot its largest \|DNL\| read 0.159 LSB against the transistors'
+0.004, and model_agreement missed by 0.06 LSB on three of four seeds. At 125 C every source that is off at
+out leaks about 4 nA into it through its out cascode switch, 65 nA at code 0, and each branch's pair leaks
+too, so every measured current carried the leakage of the other fifteen sources. Each current at out is now
+taken against a state with the same switches off: a source's against the state with every source at dump,
+and a branch's against its source on the divider with every branch at dump. The transistor sweep sees the
+same leakage as a fixed offset, which neither DNL nor endpoint INL reads. The ff_hot agreement is now
+0.008 LSB without mismatch and at most 0.012 LSB over four seeds.
+
+Model sweep lost the top bit at code 1023
+-----------------------------------------
+
+The model deck first decoded its code bits from v(code) with the rounding guard of the static benches'
+decoder, floor(v(code)/2^n + 1e-3). For bit 9 that guard rounds 1023/1024 up to 1, so code 1023 read as 511
+and the model's full-scale error came out -50 %. The static benches decode only the six fine bits that way,
+where the guard is safe. The model deck now takes floor((v(code) + 0.5)/2^n), which holds for every bit.

@@ -79,8 +79,11 @@ def plot(values, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 2, figsize=(7, 2.6))
-    for axis, (name, label) in zip(axes, [("seeds_dnl", "largest |DNL| (LSB)"), ("seeds_inl", "endpoint INL (LSB)")]):
-        bins = np.linspace(0, max(values[(name, corner)].max() for corner in CORNERS) * 1.05, 30)
+    panels = [("seeds_dnl", "model's largest |DNL| (LSB)", 0.5), ("seeds_inl", "model's endpoint INL (LSB)", 1.0)]
+    for axis, (name, label, stretch) in zip(axes, panels):
+        top = max(max(values[(name, corner)].max() for corner in CORNERS), stretch) * 1.05
+        bins = np.linspace(0, top, 30)
+        axis.axvline(stretch, color="grey", linestyle="--", linewidth=0.8)
         for corner in CORNERS:
             axis.hist(values[(name, corner)], bins=bins, histtype="step", label=corner)
         axis.set_xlabel(label)

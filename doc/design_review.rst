@@ -89,7 +89,7 @@ the bench or run that now covers it.
      - 8 um2 units give 2.07 %, over the 2 % budget, and the 2-finger reference spreads full scale by 1.6 %.
      - Minor
      - Divider units of 9 um2, INL stretch left as a stretch, spread stated in the datasheet.
-     - dnl, model_inl (stretch), datasheet
+     - dnl, model_inl (stretch), ``make seeds``, datasheet
 
 Second review: corners, core and model
 --------------------------------------
@@ -146,7 +146,8 @@ simulation, are folded in as C1 and C2. The first cut's figures quoted here come
      - The model bench, a fault on a sampled row, the core's configuration and the layout fault would take CI
        to about 160 CPU-minutes, over what a 2-core machine finishes in 120 minutes.
      - Minor
-     - Every fault aims at a short row without samples, and CI prints its CPU total.
+     - Every fault aims at a short row without samples (the model's fault at a row at tt without
+       mismatch), and CI prints its CPU total.
      - the CI log
    * - R20
      - The sign-off run's 30 full-scale samples are 10 independent draws at three corners, so their mean has

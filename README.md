@@ -33,11 +33,11 @@ mismatch.
 The matched core (reference, 16 unit sources, 64 divider units and their dummies) is drawn in Magic in common
 centroid, with zero DRC errors and an LVS match, 46,827 um2. Every DAC figure below simulates that core from
 its extraction, with the other leaves (switches and cascodes, steering pairs, drivers, reference mirror) and
-the logic from their schematics, in ngspice, from the run that `.ci/run` made on a clean clone of this tree
-on 2026-12-21 (`signoff run` on signoff/core.toml and signoff/rakmono.toml). Signoff labels the DAC's rows
-"met on the schematic", because those other leaves are not drawn. Mismatch rows take 10 fixed seeds at each
-corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R
-and C).
+the logic from their schematics, in ngspice, from the release run (`signoff run --release` on
+signoff/core.toml and signoff/rakmono.toml on a clean clone of this tree, 2026-12-21). Signoff labels the
+DAC's rows "met on the schematic", because those other leaves are not drawn. Mismatch rows take 10 fixed seeds
+at each corner, the model's rows 4. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and
+ff_hot (1.98 V, 125 C, low R and C). The datasheet has every figure by corner, schematic beside extracted.
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -45,60 +45,65 @@ and C).
 | Largest \|DNL\|, over mismatch | at most 0.8 LSB | 0.335 LSB | ss_cold, sample 1 | linearity | met, extracted core |
 | Largest \|DNL\|, stretch | at most 0.5 LSB | 0.335 LSB | ss_cold, sample 1 | linearity | met, extracted core |
 | Code-1023 current against 159.84375 times the reference, over mismatch | within 4 % | +2.84 % | ss_cold, sample 4 | linearity | met, extracted core |
-| Code-1023 current change, out 0.2 to 0.8 V | at most 1 % | 0.017 % | ss_cold | compliance | met, extracted core |
+| Code-1023 current change, out 0.2 to 0.8 V | at most 1 % | 0.0170 % | ss_cold | compliance | met, extracted core |
 | Ramp through the register rises on every code, tt | at least 0.01 LSB | 0.910 LSB | tt | ramp | met, extracted core |
 | Ramp 480 to 543 at 20 MHz, smallest landed step | at least 0.01 LSB | 0.559 LSB | ss_cold | ramp | met, extracted core |
 | Ramp 480 to 543 at 20 MHz, largest landed error | at most 1 LSB | 0.281 LSB | ss_cold | ramp | met, extracted core |
 | Overhead supply current with the ramp running | at most 150 uA | 30.8 uA | tt | ramp | met, extracted core |
-| Code 511 to 512 within 1 LSB | at most 25 ns | 13.0 ns | ff_hot | settle | met, extracted core |
-| Model against transistors, largest \|DNL\| | within 0.1 LSB | none | | model (not built) | pending |
-| Model endpoint INL over seeds, stretch | at most 1 LSB | none | | model (not built) | pending |
+| Code 511 to 512 within 1 LSB | at most 25 ns | 13.0 ns (10.8 at tt) | ff_hot | settle | met, extracted core |
+| Model against transistors, largest \|DNL\|, same corner and seed | within 0.1 LSB | 0.0123 LSB | ff_hot, sample 4 | model | met, model against extracted core |
+| Model endpoint INL over seeds, stretch | at most 1 LSB | 0.48 LSB | ss_cold, sample 3 | model | met, from the model |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | Icarus | logic | met |
 | Routed logic: violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0, at least 0 | 0, 3.071 ns, 0.175 ns | sky130hd | flow | met |
 | Divider DNL that the drawn core sets, over mismatch (core) | at most 0.8 LSB | 0.384 LSB | ss_cold, sample 9 | divider | met, extracted core |
 
-Two rows of our own hold the main devices' headroom, at least 120 mV of Vsd: 151 mV over the samples at code
-1023 (ss_cold), and 153 mV over the compliance sweep. The same run printed a reference pin current of 10.004
-to 10.010 uA and a largest carry-step DNL of 0.047 LSB over all 30 samples. The settle bench's 511 to 512 rise
-read 0.92 to 0.99 LSB, the 512 to 511 fall settled in 42 to 56 ns, and the carry glitch's charge was 0.64 to
-1.19 pC (no rows). `make fullscale-seeds` measured a full-scale sigma of 0.80 % at tt and 0.92 % at ss_cold
-over 100 seeds, and `make crossings` met every row at the three crossings of the ranges. CI took 21.8 minutes
-and 81.8 CPU-minutes on 8 cores. The datasheet has the figures by corner.
+Rows of our own hold the main devices' headroom, at least 120 mV of Vsd: 151 mV over the samples at code
+1023 (ss_cold, sample 5), and 153 mV over the compliance sweep. The model's largest \|DNL\| at tt without
+mismatch, a row that the model's planted fault aims at, read 0.0088 LSB. Four planted faults (two in
+circuits, one in the layout, one in the logic) were each caught. `make seeds` ran the model over 300 fixed seeds
+at tt and ss_cold: every seed met the monotonic, dnl (and its stretch) and fullscale rows, and 98.3 % and
+97.0 % met the model's INL stretch goal. `make fullscale-seeds` measured a full-scale sigma of 0.80 % at tt
+and 0.92 % at ss_cold over 100 seeds, and `make crossings` met every row at the three crossings of the ranges.
+CI took @ci_minutes minutes and @ci_cpu CPU-minutes on 8 cores.
 
-The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints, lists the rows not met and the parts not built. It is empty.
 
 ## Use
 
 The project needs the `signoff` command installed on this machine; it runs the benches over corners and
 mismatch and holds every figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed
-off. It also needs ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD-flow-scripts
-($FLOW_HOME) and the sky130A kit under $PDK_ROOT.
+off. It also needs ngspice, OpenVAF (installed here as OpenVAF-reloaded, its maintained fork), xschem, Magic,
+Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD-flow-scripts ($FLOW_HOME) and the sky130A kit under
+$PDK_ROOT.
 
 The main job, the typical sweep of all 1024 codes (it prints DNL, INL and the smallest step):
 
     make sweep
 
-The tests (the Python measurements, the extraction merge and the gate-netlist converter, after building the
-netlists, the logic and the core layout):
+The tests (the Python measurements, the model's parameters, the extraction merge, the gate-netlist converter
+and the symbol check, after building the netlists, the logic, the core layout and the model):
 
     make test
 
 `make signoff` runs the whole sign-off of both configurations, `make layout` draws the core and `make
-extracted` writes its extraction for the benches. `make flow` runs the OpenROAD flow of the logic, `make
-logic-sim` the Icarus bench and `make logic-smoke` the gate netlist at transistor level. Outside CI, `make
-crossings` runs the shortest benches at the crossings of the ranges and `make fullscale-seeds` the code-1023
-current over 100 seeds at tt and ss_cold. CI runs `.ci/run`.
+extracted` writes its extraction for the benches. `make model` compiles the Verilog-A model with OpenVAF, and
+`make symbol` checks xschem/rakmono.sym against `.subckt rakmono` and the datasheet's Ports table. `make flow`
+runs the OpenROAD flow of the logic, `make logic-sim` the Icarus bench and `make logic-smoke` the gate netlist
+at transistor level. Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges,
+`make fullscale-seeds` the code-1023 current over 100 seeds at tt and ss_cold, and `make seeds` the model's
+linearity over 300 seeds at both. CI runs `.ci/run`.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| xschem/ | Leaf schematics: refmirror, core, switches, steering, drivers |
+| xschem/ | Leaf schematics (refmirror, core, switches, steering, drivers) and the DAC's symbol |
 | spice/ | Top level (rakmono_analog and rakmono) |
 | rtl/, tb/ | Decoder and register, their synthesis script and Icarus bench |
-| benches/ | ngspice decks and the ramp and logic commands |
+| benches/ | ngspice decks and the ramp, model and logic commands |
+| model/ | Verilog-A model of the DAC |
 | layout/ | Magic script that draws the core |
-| rakmono/ | Python: sweep reader, DNL and INL, settle and ramp figures, extraction merge, gate-netlist converter |
+| rakmono/ | Python: sweep reader, DNL and INL, settle and ramp figures, model parameters and many-seed statistics, extraction merge, gate-netlist converter, symbol check |
 | flow/ | OpenROAD configuration, constraints and run script |
 | signoff/ | Sign-off configurations (core, rakmono), the locked limits' copies, pending rows |
 | studies/ | Configurations of the crossing and many-seed runs, outside CI |

@@ -274,9 +274,10 @@ at two corners, not 600 draws.
 Largest \|DNL\| and endpoint INL from the model over the 300 seeds, with the stretch goals dashed, drawn by
 rakmono/seeds.py from `make seeds`.
 
-The model leaves out one effect that the transistors show without mismatch. The divider's branches lose a
-little current as out rises, which bows the top two segments by up to 0.05 LSB of INL at tt, so the model's
-INL reads up to about 0.05 LSB low near code 992. DNL is not affected.
+The model leaves out one effect that the transistors show without mismatch. At tt the transistor sweep bows
+the top two segments by up to 0.05 LSB of INL (the steps within segment 15 grow from 0.9993 to 1.0007 LSB),
+and the model does not, so its INL reads up to about 0.05 LSB low near code 992. We have not run down the
+cause. DNL and the model's agreement on it are not affected.
 
 Full-scale current
 ------------------
@@ -416,16 +417,17 @@ for the conductance. Every current at out is taken against a state with the same
 off switches' leakage (65 nA at ff_hot) cancels, as it does between the transistor sweep's codes. A transient
 from code 0 to 1023 gives the time constant. The bench then sweeps the compiled model through all 1024 codes
 into the same load, sweeps the transistors, and prints model.dnl_agreement_lsb, the difference of their
-largest \|DNL\|. It also prints the block runs' code-1023 current against the transistor sweep's, which read
-the same to 0.1 pA in every run and shows that the draws matched. The model leaves out the register, the
-1/t tail and the carry glitch, the INL bow above, and the leakage offset at code 0 (0.04 LSB at ff_hot).
-Its currents hold for the reference current of its block runs.
+largest \|DNL\|. It also prints the block runs' code-1023 current against the transistor sweep's, which
+differed by at most 0.1 pA in the 28 runs of the release and schematic runs, so the draws matched. The model
+leaves out the register, the 1/t tail and the carry glitch, the INL bow above, and the leakage offset at
+code 0 (0.04 LSB at ff_hot). Its currents hold for the reference current of its block runs.
 
 Rows not met
 ------------
 
 Every binding row of the specification is met at every corner on the extracted core, and signoff/pending is
-empty. The stretch goal on the model's endpoint INL, which gates nothing, is met in the release run but not for
-every part. The model's endpoint INL stays within 1 LSB for 98.3 % of seeds at tt and 97.0 % at ss_cold (`make seeds`), and reached
-1.05 LSB on one seed of the schematic runs. The switches, cascodes, steering pairs, drivers and reference mirror
-are not drawn, and signoff therefore labels the DAC's rows as met on the schematic.
+empty. The stretch goal on the model's endpoint INL, which gates nothing, is met in the release run but not
+for every part. The model's endpoint INL stays within 1 LSB for 98.3 % of seeds at tt and 97.0 % at ss_cold
+(`make seeds`), and reached 1.05 LSB on one seed of the schematic runs. The switches, cascodes, steering
+pairs, drivers and reference mirror are not drawn, and signoff therefore labels the DAC's rows as met on the
+schematic.

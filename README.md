@@ -64,7 +64,7 @@ circuits, one in the layout, one in the logic) were each caught. `make seeds` ra
 at tt and ss_cold: every seed met the monotonic, dnl (and its stretch) and fullscale rows, and 98.3 % and
 97.0 % met the model's INL stretch goal. `make fullscale-seeds` measured a full-scale sigma of 0.80 % at tt
 and 0.92 % at ss_cold over 100 seeds, and `make crossings` met every row at the three crossings of the ranges.
-CI took @ci_minutes minutes and @ci_cpu CPU-minutes on 8 cores.
+CI took 23.0 minutes and 86.4 CPU-minutes on 8 cores (`.ci/run` on a clean clone, 2026-12-21).
 
 `signoff/pending`, which CI prints, lists the rows not met and the parts not built. It is empty.
 

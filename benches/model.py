@@ -2,13 +2,12 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from rakmono import linearity, model
+from rakmono import decks, linearity, model
 from rakmono.sweep import DataError, figure, read_sweep
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,9 +23,6 @@ STEP_EDGE = 100e-12
 STEP_STOP = 80e-9
 DEFAULT_TIME_CONSTANT = 5e-9
 
-SWEEP_MODE = ["set ngbehavior=a", 'echo "*ng_script" > sweep_mode.ngs', "source sweep_mode.ngs"]
-STATIC_OPTIONS = ".option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu bypass=1"
-
 
 def circuit(title, drive):
     """Return the transistor netlist with the bench's drive.
@@ -38,24 +34,8 @@ def circuit(title, drive):
     1023 gave 1.5894473468 mA both, while the block runs with seed 2 gave 1.5996 mA. The bench
     prints that difference on every run as draw_check_na.
     """
-    return "\n".join([
-        f"* {title}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'spice/rakmono.spice'}",
-        f".include {ROOT / 'benches/load.spice'}",
-        "vvdd vdd 0 {vdd}",
-        "viref iref iref_sink 0",
-        "iref iref_sink 0 10u",
-        "rref iref_sink 0 100meg",
-        "cref iref_sink 0 0.5p",
-        "vdump dump 0 0",
-        "vout out load 0",
-        drive,
-        ANALOG_PINS,
-        "xload load 0 driver_load",
-        "",
-    ])
+    return "\n".join([f"* {title}", *decks.includes(), *decks.BENCH_SOURCES, drive, ANALOG_PINS,
+                      "xload load 0 driver_load", ""])
 
 
 def state_drive(vdd):
@@ -72,7 +52,7 @@ def state_drive(vdd):
 def blocks_deck(vdd):
     last = len(model.block_states()) - 1
     return circuit("rakmono block runs for the model's parameters", state_drive(vdd)) + "\n".join([
-        STATIC_OPTIONS, ".control", "save i(vout) i(vdump) i(viref) v(out)", *SWEEP_MODE,
+        decks.STATIC_OPTIONS, ".control", "save i(vout) i(vdump) i(viref) v(out)", *decks.SWEEP_MODE,
         f"dc vstate 0 {last} 1",
         "let iout = i(vout)", "let idump = i(vdump)", "let iref = i(viref)",
         "set wr_singlescale", "set wr_vecnames", "wrdata blocks.dat iout idump iref v(out)",
@@ -94,7 +74,7 @@ def step_deck():
 def transistor_deck():
     drive = f"vcode code 0 0\n.include {ROOT / 'benches/decoded.spice'}"
     return circuit("rakmono transistor sweep of all 1024 codes", drive) + "\n".join([
-        STATIC_OPTIONS, ".control", "save i(vout) i(viref)", *SWEEP_MODE, "dc vcode 0 1023 1",
+        decks.STATIC_OPTIONS, ".control", "save i(vout) i(viref)", *decks.SWEEP_MODE, "dc vcode 0 1023 1",
         "let iout = i(vout)", "let iref = i(viref)", "set wr_singlescale", "set wr_vecnames",
         "wrdata transistor.dat iout iref", ".endc", ".end", ""])
 
@@ -112,17 +92,15 @@ def model_deck(card):
         f".include {ROOT / 'benches/load.spice'}",
         "vvdd vdd 0 {vdd}", "vcode code 0 0", *bits, "vdump dump 0 0", "vout out load 0",
         f"nmodel vdd 0 out dump {pins} rakmono_model", "xload load 0 driver_load", card,
-        STATIC_OPTIONS, ".control", f"pre_osdi {OSDI}", "save i(vout)", "dc vcode 0 1023 1",
+        decks.STATIC_OPTIONS, ".control", f"pre_osdi {OSDI}", "save i(vout)", "dc vcode 0 1023 1",
         "let iout = i(vout)", "set wr_singlescale", "set wr_vecnames", "wrdata model.dat iout", ".endc", ".end", ""])
 
 
 def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    broken = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode or broken:
-        raise DataError(f"ngspice failed on {name}.sp (exit {done.returncode}): {broken[:2]}")
+    try:
+        decks.simulate(folder, name, text)
+    except decks.DeckError as error:
+        raise DataError(str(error)) from None
 
 
 def main(argv=None):

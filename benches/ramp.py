@@ -1,11 +1,10 @@
 """Ramp bench: codes 480 to 543 through the register at 20 MHz, against a DC sweep of the same codes."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from rakmono import ramp
+from rakmono import decks, ramp
 
 FIRST, LAST = 479, 543
 PERIOD = 50e-9
@@ -16,32 +15,9 @@ EDGE = 100e-12
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG_PINS = (Path(__file__).with_name("analog_pins.spice")).read_text()
 
-# HSPICE mode, which the kit's models are read in, solves every point of a DC sweep as a new operating
-# point. Clearing it after the netlist is read (reading a command file applies it) lets each code start
-# from the previous one's solution. Device bypass is for the static deck only, because in the transient
-# it froze the slow tails and moved landed values by up to 0.4 LSB.
-SWEEP_MODE = ["set ngbehavior=a", 'echo "*ng_script" > sweep_mode.ngs', "source sweep_mode.ngs"]
-
-
 def common(title):
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    return "\n".join([
-        f"* {title}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {kit}",
-        f".include {ROOT / 'spice/rakmono.spice'}",
-        f".include {ROOT / 'benches/load.spice'}",
-        "vvdd vdd 0 {vdd}",
-        "viref iref iref_sink 0",
-        "iref iref_sink 0 10u",
-        "rref iref_sink 0 100meg",
-        "cref iref_sink 0 0.5p",
-        "vdump dump 0 0",
-        "vout out load 0",
-        "xload load 0 driver_load",
-        "",
-    ])
+    return "\n".join([f"* {title}", *decks.includes(logic_cells=True), *decks.BENCH_SOURCES,
+                      "xload load 0 driver_load", ""])
 
 
 def edges():
@@ -89,25 +65,19 @@ def transient_deck():
 def static_deck():
     lines = [common("rakmono ramp codes, DC sweep with the drivers' inputs forced"),
              f".include {ROOT / 'benches/decoded.spice'}", f"vcode code 0 {FIRST}", ANALOG_PINS,
-             ".option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu bypass=1", ".control", "save i(vout)", *SWEEP_MODE,
+             decks.STATIC_OPTIONS, ".control", "save i(vout)", *decks.SWEEP_MODE,
              f"dc vcode {FIRST} {LAST} 1", "let iout = i(vout)", "set wr_singlescale", "set wr_vecnames",
              "wrdata static.dat iout", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    broken = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if done.returncode or broken:
-        sys.exit(f"ramp: ngspice failed on {name}.sp (exit {done.returncode}): {broken[:2]}")
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    simulate(folder, "static", static_deck())
-    simulate(folder, "ramp", transient_deck())
+    try:
+        decks.simulate(folder, "static", static_deck())
+        decks.simulate(folder, "ramp", transient_deck())
+    except decks.DeckError as error:
+        sys.exit(f"ramp: {error}")
     return ramp.main([str(folder / "ramp.dat"), str(folder / "static.dat")])
 
 

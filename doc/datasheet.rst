@@ -50,11 +50,12 @@ Normal operation
 ----------------
 
 The code on code[9:0] is decoded and registered on the rising edge of clk, and the output reaches the new
-current within 1 LSB about 11 ns after that edge at tt (13 ns at worst over the corners). rst_n low clears
-the register to code 0 at once, with no clock. The output current is 1.5625 uA a code for a 10 uA reference,
-so it scales with the current sunk from iref (159.84375 times it at code 1023). out must stay between 0.2 and
-0.8 V. The current that is not at out flows from dump, which is tied to vss. The 10 uA reference and the
-load's 2 pF set the specified conditions, and the supply is 1.62 to 1.98 V from -40 to 125 C.
+current within 1 LSB about 11 ns after that edge at tt (13 ns at worst over the corners, settle bench of the
+release run). rst_n low clears the register to code 0 at once, with no clock. The output current is 1.5625 uA
+a code for a 10 uA reference, so it scales with the current sunk from iref (159.84375 times it at code 1023).
+out must stay between 0.2 and 0.8 V. The current that is not at out flows from dump, which is tied to vss. The
+10 uA reference and the load's 2 pF set the specified conditions, and the supply is 1.62 to 1.98 V from -40 to
+125 C.
 
 To place the DAC in an xschem schematic, use xschem/rakmono.sym, whose pins netlist in the order of
 `.subckt rakmono` (the build checks this with `make symbol`), and include spice/rakmono.spice after
@@ -133,7 +134,7 @@ otherwise.
      - 1.00
      - 0.73
      - 0.75
-   * - Largest \|DNL\| and endpoint INL without mismatch (LSB), the model bench's transistor sweep in `signoff sim`
+   * - Largest \|DNL\| and endpoint INL without mismatch (LSB), the model bench's transistor sweep in `signoff sim`, 2026-12-21
      - 0.0035, 0.054
      - 0.0035, 0.054
      - 0.0031, 0.039
@@ -351,7 +352,7 @@ either.
 
 At the 511 to 512 carry the load current first dips by several hundred LSB for about 2 ns. The net charge of
 its error over the first 25 ns is 0.91 pC at tt, 0.64 pC at ss_cold and 1.19 pC at
-ff_hot (glitch_pc, release run), and 1.86 pC at the crossing of ff with 1.62 V. About 0.7 pC of it comes from
+ff_hot (glitch_pc, release run), and 1.86 pC at the crossing of ff with 1.62 V (`make crossings`). About 0.7 pC of it comes from
 source 7's out cascode forming its channel, and 0.37 pC from the steering pairs, which join out to dump through
 their branch nodes for about 2 ns while the drivers make before they break (the carry glitch note). Keeping
 the idle out cascodes alive would remove the tail and the cascode's share, and is left for later work.
@@ -383,7 +384,7 @@ sources' current.
    * - Parameter
      - Unit
      - Meaning
-     - Value at tt, no mismatch
+     - Value at tt, no mismatch (model bench in `signoff sim`, 2026-12-21)
    * - output_current_0 to output_current_15
      - A
      - each source at out, at 0 V on out
@@ -413,14 +414,15 @@ The model bench (benches/model.py) makes the block runs at the corner and seed o
 netlist of the transistor sweep, so that every device gets the same mismatch draw. It drives the switch
 drivers' inputs through a sequence of states: every source at dump, each source alone at out, each source on
 the divider with its branches at dump and then at out, each branch alone, and code 1023 at two out voltages
-for the conductance. Every current at out is taken against a state with the same switches off, so that the
-off switches' leakage (65 nA at ff_hot) cancels, as it does between the transistor sweep's codes. A transient
-from code 0 to 1023 gives the time constant. The bench then sweeps the compiled model through all 1024 codes
-into the same load, sweeps the transistors, and prints model.dnl_agreement_lsb, the difference of their
-largest \|DNL\|. It also prints the block runs' code-1023 current against the transistor sweep's, which
-differed by at most 0.1 pA in the 28 runs of the release and schematic runs, so the draws matched. The model
-leaves out the register, the 1/t tail and the carry glitch, the INL bow above, and the leakage offset at
-code 0 (0.04 LSB at ff_hot). Its currents hold for the reference current of its block runs.
+for the conductance. Every current at out is taken against a state with the same switches off, so that the off
+switches' leakage cancels (65 nA at code 0 at ff_hot without mismatch, same `signoff sim` runs), as it does
+between the transistor sweep's codes. A transient from code 0 to 1023 gives the time constant. The bench then
+sweeps the compiled model through all 1024 codes into the same load, sweeps the transistors, and prints
+model.dnl_agreement_lsb, the difference of their largest \|DNL\|. It also prints the block runs' code-1023
+current against the transistor sweep's, which differed by at most 0.1 pA in the 28 runs of the release and
+schematic runs, so the draws matched. The model leaves out the register, the 1/t tail and the carry glitch,
+the INL bow above, and the leakage offset at code 0 (0.04 LSB at ff_hot). Its currents hold for the reference
+current of its block runs.
 
 Rows not met
 ------------

@@ -82,16 +82,17 @@ the glitch charge within 1.5 %. Gear costs about 45 % more CPU in this deck.
 Block runs counted the switches' leakage as current
 ---------------------------------------------------
 
-The first model bench took each source's current as the output current with that source alone at out, and
-each branch's current as the output current with that branch alone at out. At tt and ss_cold the model met
-the transistors within 0.005 LSB, but at ff_hot its largest \|DNL\| read 0.159 LSB against the transistors'
-0.004, and model_agreement missed by 0.06 LSB on three of four seeds. At 125 C every source that is off at
-out leaks about 4 nA into it through its out cascode switch, 65 nA at code 0, and each branch's pair leaks
-too, so every measured current carried the leakage of the other fifteen sources. Each current at out is now
-taken against a state with the same switches off: a source's against the state with every source at dump,
-and a branch's against its source on the divider with every branch at dump. The transistor sweep sees the
-same leakage as a fixed offset, which neither DNL nor endpoint INL reads. The ff_hot agreement is now
-0.008 LSB without mismatch and at most 0.012 LSB over four seeds.
+The first model bench took each source's current as the output current with that source alone at out, and each
+branch's current as the output current with that branch alone at out. In `signoff sim` of the model bench at
+every corner with 4 seeds, the model met the transistors within 0.005 LSB at tt and ss_cold, but at ff_hot its
+largest \|DNL\| read 0.159 LSB against the transistors' 0.004, and model_agreement missed by 0.06 LSB on three
+of four seeds. At 125 C every source that is off at out leaks about 4 nA into it through its out cascode
+switch, 65 nA at code 0, and each branch's pair leaks too, so every measured current carried the leakage of
+the other fifteen sources. Each current at out is now taken against a state with the same switches off: a
+source's against the state with every source at dump, and a branch's against its source on the divider with
+every branch at dump. The transistor sweep sees the same leakage as a fixed offset, which neither DNL nor
+endpoint INL reads. The ff_hot agreement is now 0.008 LSB without mismatch and at most 0.012 LSB over four
+seeds.
 
 Model sweep lost the top bit at code 1023
 -----------------------------------------

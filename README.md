@@ -103,7 +103,7 @@ linearity over 300 seeds at both. CI runs `.ci/run`.
 | benches/ | ngspice decks and the ramp, model and logic commands |
 | model/ | Verilog-A model of the DAC |
 | layout/ | Magic script that draws the core |
-| rakmono/ | Python: sweep reader, DNL and INL, settle and ramp figures, model parameters and many-seed statistics, extraction merge, gate-netlist converter, symbol check |
+| rakmono/ | Python: sweep reader, deck runner, DNL and INL, settle and ramp figures, model parameters and many-seed statistics, extraction merge, gate-netlist converter, symbol check |
 | flow/ | OpenROAD configuration, constraints and run script |
 | signoff/ | Sign-off configurations (core, rakmono), the locked limits' copies, pending rows |
 | studies/ | Configurations of the crossing and many-seed runs, outside CI |

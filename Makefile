@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/rakmono_logic.spice
 PYTHON ?= python3
 
-.PHONY: all netlists layout extracted model seeds logic logic-sim logic-smoke flow symbol test sweep signoff clean crossings fullscale-seeds
+.PHONY: python-packages all netlists layout extracted model seeds logic logic-sim logic-smoke flow symbol test sweep signoff clean crossings fullscale-seeds
 
 all: netlists logic layout extracted model symbol
 
@@ -73,11 +73,18 @@ logic-smoke: $(LOGIC)
 flow:
 	bash flow/run.sh
 
-test: all
+# numpy and pytest: from pip, or from Debian's packages where pip is refused (an externally managed python3)
+python-packages:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null \
+		|| $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest \
+		|| { apt-get update -qq && apt-get install -y -qq python3-numpy python3-pytest; }
+	$(PYTHON) -c 'import numpy, pytest'
+
+test: python-packages all
 	$(PYTHON) -m pytest -q tests
 
 # typical sweep of all 1024 codes: DNL, INL and the smallest step
-sweep: all
+sweep: python-packages all
 	signoff sim signoff/rakmono.toml linearity --corner tt --samples 0
 
 signoff: all

@@ -1,4 +1,5 @@
-"""Model bench: block runs for the Verilog-A model's parameters, its 1024-code sweep, and the transistor sweep."""
+"""Model bench: block runs for the Verilog-A model's parameters, its 1024-code sweep, the transistor sweep, and
+the carries 511 to 512 and back of the transistors and of the model."""
 
 import argparse
 import os
@@ -17,19 +18,46 @@ ANALOG_PINS = (Path(__file__).with_name("analog_pins.spice")).read_text()
 # out is lowered by this much at code 1023 for the output conductance, which keeps it above 0.3 V
 CONDUCTANCE_STEP = 0.4
 
-# the settling run steps from code 0 to 1023
-STEP_AT = 20e-9
+# The step run goes from code 0 to 1023 and, once that has settled, back to 0: the same swing both
+# ways, so that the two time constants differ only by the direction. Each is a 63 % crossing of a
+# 1023-LSB step, which reltol 1e-4 resolves: at tt without mismatch, reltol 1e-5 moved the rising one by
+# 0.01 ns and the falling one by 0.03 ns, and took 44 s of CPU for this run against 13 s.
+STEP_UP_AT = 20e-9
+STEP_DOWN_AT = 80e-9
+STEP_STOP = 140e-9
 STEP_EDGE = 100e-12
-STEP_STOP = 80e-9
+STEP_OPTIONS = ".option reltol=1e-4 abstol=1e-11 klu method=gear"
+STEP_MAX_STEP = 100e-12
 DEFAULT_TIME_CONSTANT = 5e-9
+
+# The carry runs hold 511 from its operating point, step to 512 for 150 ns, then back to 511 for 300 ns,
+# the longer hold for the step down, whose tail is the slower where out cascodes are cut off. They judge
+# settling to 1 LSB: Gear, since trapezoidal steps ring by 1 to 2 LSB after a carry, reltol 1e-5, and no
+# bypass, which froze slow tails in a transient. A largest step of 0.25 ns read the transistors' settle
+# times within 0.03 ns of 0.1 ns steps at tt without mismatch (1 ns steps read the rise 0.3 ns short).
+CARRY = 512
+CARRY_UP_AT = 20e-9
+CARRY_DOWN_AT = 170e-9
+CARRY_STOP = 470e-9
+CARRY_OPTIONS = ".option reltol=1e-5 abstol=1e-12 klu method=gear"
+CARRY_MAX_STEP = 0.25e-9
+# lines that rise at the carry up and fall at the carry down: a driver input, and the model's top code bit
+CARRY_LINE = f"sel_out_{CARRY // 64 - 1}"
+CARRY_BIT = f"code_{(CARRY ^ (CARRY - 1)).bit_length() - 1}"
+
+# the output current in a transient is the load diode's drain current, without the 2 pF's
+DRAIN_CURRENT = "i(v.xload.vdrain)"
 
 
 def circuit(title, drive):
     """Return the transistor netlist with the bench's drive.
 
-    The block runs, the settling run and the transistor sweep all include exactly these devices in
-    this order, xdut and then xload, so that a seed gives every device the same mismatch draw. Only
-    voltage sources, resistors and behavioural drives differ between them, and those draw nothing.
+    The block runs, the step run, the carry run and the transistor sweep all include exactly these
+    devices in this order, xdut and then xload, so that a seed gives every device the same mismatch
+    draw: the draws follow the order in which devices are instantiated, so a deck that put xload first,
+    or added a kit device, would give the model's parameters, its time constants and the transistors'
+    carries from a different DAC than the transistor sweep it is held against. Only voltage sources,
+    resistors and behavioural drives differ between them, and those draw nothing.
     We checked this at tt, seed 1, by hand: the block runs' code-1023 state and the sweep's code
     1023 gave 1.5894473468 mA both, while the block runs with seed 2 gave 1.5996 mA. The bench
     prints that difference on every run as draw_check_na.
@@ -61,14 +89,36 @@ def blocks_deck(vdd):
         "let iout = i(vout)", "wrdata conductance.dat iout v(out)", ".endc", ".end", ""])
 
 
+def transient(options, stop, max_step, saves, name, osdi=False):
+    """Return the options and .control block of a transient that writes time and saves to NAME.dat."""
+    load = [f"pre_osdi {OSDI}"] if osdi else []
+    return [options, ".control", *load, f"save {' '.join(saves)}", f"tran 100p {stop:.4e} 0 {max_step:.4e}",
+            "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat {' '.join(saves)}", ".endc", ".end", ""]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.4e} {code}" for time, code in points) + ")"
+
+
 def step_deck():
-    """Code 0 to 1023 at the drivers' inputs, for the settling time constant."""
-    code = f"vcode code 0 pwl(0 0 {STEP_AT:.4e} 0 {STEP_AT + STEP_EDGE:.4e} 1023)"
-    drive = f"{code}\n.include {ROOT / 'benches/decoded.spice'}"
-    return circuit("rakmono code 0 to 1023 step for the model's time constant", drive) + "\n".join([
-        ".option reltol=1e-4 abstol=1e-11 klu method=gear", ".control", "save i(vout) v(sel_out_0)",
-        f"tran 100p {STEP_STOP:.4e}", "let iout = i(vout)", "set wr_singlescale", "set wr_vecnames",
-        "wrdata step.dat iout v(sel_out_0)", ".endc", ".end", ""])
+    """Code 0 to 1023 and back to 0 at the drivers' inputs, for the rising and falling time constants."""
+    points = [(0, 0), (STEP_UP_AT, 0), (STEP_UP_AT + STEP_EDGE, 1023),
+              (STEP_DOWN_AT, 1023), (STEP_DOWN_AT + STEP_EDGE, 0)]
+    drive = f"vcode code 0 {pwl(points)}\n.include {ROOT / 'benches/decoded.spice'}"
+    return circuit("rakmono code 0 to 1023 and back for the model's time constants", drive) + "\n".join(
+        transient(STEP_OPTIONS, STEP_STOP, STEP_MAX_STEP, [DRAIN_CURRENT, "v(sel_out_0)"], "step"))
+
+
+# 511 from the operating point, 512, then 511 again
+CARRY_POINTS = [(0, CARRY - 1), (CARRY_UP_AT, CARRY - 1), (CARRY_UP_AT + STEP_EDGE, CARRY),
+                (CARRY_DOWN_AT, CARRY), (CARRY_DOWN_AT + STEP_EDGE, CARRY - 1)]
+
+
+def carry_deck():
+    """The transistors' carries up and down, at the drivers' inputs."""
+    drive = f"vcode code 0 {pwl(CARRY_POINTS)}\n.include {ROOT / 'benches/decoded.spice'}"
+    return circuit(f"rakmono carries {CARRY - 1} to {CARRY} and back", drive) + "\n".join(
+        transient(CARRY_OPTIONS, CARRY_STOP, CARRY_MAX_STEP, [DRAIN_CURRENT, f"v({CARRY_LINE})"], "carry"))
 
 
 def transistor_deck():
@@ -79,21 +129,37 @@ def transistor_deck():
         "wrdata transistor.dat iout iref", ".endc", ".end", ""])
 
 
-def model_deck(card):
-    """The compiled model into the same load, its code bits from v(code)."""
+def model_netlist(title, code, card):
+    """Return the compiled model into the same load as the transistors, its code bits from v(code)."""
     bits = []
     for bit in range(10):
         test = f"floor((v(code)+0.5)/{2 ** bit}) - 2*floor((v(code)+0.5)/{2 ** (bit + 1)}) > 0.5"
         bits.append(f"bcode_{bit} code_{bit} 0 v = ({test}) ? {{vdd}} : 0")
     pins = " ".join(f"code_{bit}" for bit in range(9, -1, -1))
-    return "\n".join([
-        "* rakmono Verilog-A model sweep of all 1024 codes",
+    return [
+        f"* {title}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {ROOT / 'benches/load.spice'}",
-        "vvdd vdd 0 {vdd}", "vcode code 0 0", *bits, "vdump dump 0 0", "vout out load 0",
-        f"nmodel vdd 0 out dump {pins} rakmono_model", "xload load 0 driver_load", card,
+        "vvdd vdd 0 {vdd}", code, *bits, "vdump dump 0 0", "vout out load 0",
+        f"nmodel vdd 0 out dump {pins} rakmono_model", "xload load 0 driver_load", card]
+
+
+def model_deck(card):
+    """The compiled model's sweep of all 1024 codes."""
+    return "\n".join(model_netlist("rakmono Verilog-A model sweep of all 1024 codes", "vcode code 0 0", card) + [
         decks.STATIC_OPTIONS, ".control", f"pre_osdi {OSDI}", "save i(vout)", "dc vcode 0 1023 1",
         "let iout = i(vout)", "set wr_singlescale", "set wr_vecnames", "wrdata model.dat iout", ".endc", ".end", ""])
+
+
+def model_carry_deck(card):
+    """The compiled model's carries up and down, from the codes of the transistors' carry run.
+
+    Its code bits all change as v(code) crosses 511.5, as the decoded drivers' inputs do.
+    """
+    lines = model_netlist(f"rakmono Verilog-A model, carries {CARRY - 1} to {CARRY} and back",
+                          f"vcode code 0 {pwl(CARRY_POINTS)}", card)
+    return "\n".join(lines + transient(CARRY_OPTIONS, CARRY_STOP, CARRY_MAX_STEP, [DRAIN_CURRENT, f"v({CARRY_BIT})"],
+                                        "model_carry", osdi=True))
 
 
 def simulate(folder, name, text):
@@ -101,6 +167,10 @@ def simulate(folder, name, text):
         decks.simulate(folder, name, text)
     except decks.DeckError as error:
         raise DataError(str(error)) from None
+
+    # a failed operating point silently becomes a transient one, which a transient would start from
+    if "transient op" in (folder / f"{name}.log").read_text().lower():
+        raise DataError(f"{name}.sp: the operating point failed and ngspice fell back to a transient one")
 
 
 def main(argv=None):
@@ -119,22 +189,29 @@ def main(argv=None):
         simulate(folder, "blocks", blocks_deck(vdd))
         values, reference, fullscale_state = model.parameters(folder / "blocks.dat", folder / "conductance.dat")
 
-        # a DC sweep does not depend on the time constant, so the many-seed run leaves the step out
-        settling = DEFAULT_TIME_CONSTANT
+        # a DC sweep does not depend on the time constants, so the many-seed run leaves the steps out
+        rise = fall = DEFAULT_TIME_CONSTANT
         if not args.static:
             simulate(folder, "step", step_deck())
-            settling = model.time_constant(folder / "step.dat", STEP_AT, STEP_STOP)
+            rise, fall = model.time_constants(folder / "step.dat", STEP_UP_AT, STEP_DOWN_AT, STEP_STOP)
+        card = model.model_card("rakmono_model", values, rise, fall)
 
         # model sweep
-        simulate(folder, "model", model_deck(model.model_card("rakmono_model", values, settling)))
+        simulate(folder, "model", model_deck(card))
         _, current = read_sweep(folder / "model.dat", 2, 0, linearity.CODES - 1)
         modelled = linearity.measure(current, np.full(linearity.CODES, reference))
 
-        # transistor sweep
         if not args.static:
+            # transistor sweep
             simulate(folder, "transistor", transistor_deck())
             _, current, references = read_sweep(folder / "transistor.dat", 3, 0, linearity.CODES - 1)
             measured = linearity.measure(current, references)
+
+            # carries, each within 1 LSB of the transistor sweep's endpoint LSB
+            simulate(folder, "carry", carry_deck())
+            transistor_carry = model.carry_settle_times(folder / "carry.dat", measured["lsb"])
+            simulate(folder, "model_carry", model_carry_deck(card))
+            model_carry = model.carry_settle_times(folder / "model_carry.dat", measured["lsb"])
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -143,7 +220,8 @@ def main(argv=None):
         print(f"parameter {name} = {value:.6e}")
     print("from the Verilog-A model, with parameters from this run's block runs:")
     if not args.static:
-        figure("time_constant_ns", settling * 1e9)
+        figure("rise_time_constant_ns", rise * 1e9)
+        figure("fall_time_constant_ns", fall * 1e9)
     figure("max_dnl_lsb", modelled["max_dnl_lsb"])
     figure("min_step_lsb", modelled["min_step_lsb"])
     figure("inl_lsb", modelled["max_inl_lsb"])
@@ -157,6 +235,19 @@ def main(argv=None):
     figure("draw_check_na", abs(fullscale_state - current[-1]) * 1e9)
     print("from the model against the transistor sweep:")
     figure("dnl_agreement_lsb", abs(modelled["max_dnl_lsb"] - measured["max_dnl_lsb"]))
+
+    print(f"carries {CARRY - 1} to {CARRY} (rise) and back (fall) at the drivers' inputs, the transistors' and the"
+          f" model's drain current, from the input edge to within 1 LSB of the transistor sweep's endpoint LSB"
+          f" ({measured['lsb'] * 1e6:.4f} uA) of the value at the end of each hold:")
+    for word in ("rise", "fall"):
+        for whose, carry in (("the transistors'", transistor_carry), ("the model's", model_carry)):
+            if carry[word] > 0.5 * carry[f"{word}_hold"]:
+                print(f"note: {whose} {word} took more than half its {carry[f'{word}_hold'] * 1e9:.0f} ns hold,"
+                      " so the value it settled to may still be moving")
+    for word in ("rise", "fall"):
+        figure(f"transistor_{word}_settle_ns", transistor_carry[word] * 1e9)
+        figure(f"model_{word}_settle_ns", model_carry[word] * 1e9)
+        figure(f"{word}_settle_difference_ns", abs(transistor_carry[word] - model_carry[word]) * 1e9)
     return 0
 
 

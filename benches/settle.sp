@@ -1,4 +1,4 @@
-* rakmono settle: codes 0 and 1023 held 1 us each through the register, 511 held 3 us, then 512, then 511 again
+* rakmono settle: codes 0, 1023 and 511 held 1 us each through the register, then 512, then 511 again
 
 .include ../spice/rakmono.spice
 .include load.spice
@@ -18,17 +18,15 @@ vout out load 0
 xload load 0 driver_load
 
 * pins driven through kit buffers on the bench supply, sources with 100 ps edges
-* 511 is held 3 us because the out cascodes that leave at 1023 to 511 discharge into out
-* with a 1/t tail, about 0.7 LSB after 1 us at ss_cold in the first run (printed as drop_tail_lsb)
 vclk clk_src 0 pwl(0 0
 + 0.5u 0 0.5001u {vdd} 0.5250u {vdd} 0.5251u 0
 + 1.52u 0 1.5201u {vdd} 1.5450u {vdd} 1.5451u 0
 + 2.54u 0 2.5401u {vdd} 2.5650u {vdd} 2.5651u 0
-+ 5.56u 0 5.5601u {vdd} 5.5850u {vdd} 5.5851u 0
-+ 6.58u 0 6.5801u {vdd} 6.6050u {vdd} 6.6051u 0)
++ 3.56u 0 3.5601u {vdd} 3.5850u {vdd} 3.5851u 0
++ 4.58u 0 4.5801u {vdd} 4.6050u {vdd} 4.6051u 0)
 vrst rst_src 0 pwl(0 0 0.2u 0 0.2001u {vdd})
-vtop top_src 0 pwl(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0 5u 0 5.0001u {vdd} 6u {vdd} 6.0001u 0)
-vlow low_src 0 pwl(0 0 1u 0 1.0001u {vdd} 5u {vdd} 5.0001u 0 6u 0 6.0001u {vdd})
+vtop top_src 0 pwl(0 0 1u 0 1.0001u {vdd} 2u {vdd} 2.0001u 0 3u 0 3.0001u {vdd} 4u {vdd} 4.0001u 0)
+vlow low_src 0 pwl(0 0 1u 0 1.0001u {vdd} 3u {vdd} 3.0001u 0 4u 0 4.0001u {vdd})
 xbclk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_2
 xbrst rst_src 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2
 xb9 top_src 0 0 bench bench code_9 sky130_fd_sc_hd__buf_2
@@ -48,11 +46,12 @@ xb0 low_src 0 0 bench bench code_0 sky130_fd_sc_hd__buf_2
 .option reltol=1e-5 abstol=1e-12 klu method=gear
 
 .control
-save i(vout) v(clk)
-tran 1n 7.6u 0 10n
-let iout = i(vout)
+save i(v.xload.vdrain) v(clk) v(xdut.xanalog.vbc)
+tran 1n 5.6u 0 10n
+let iout = i(v.xload.vdrain)
+let vbc = v(xdut.xanalog.vbc)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat iout v(clk)
+wrdata settle.dat iout v(clk) vbc
 .endc
 .end

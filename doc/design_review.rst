@@ -167,3 +167,89 @@ simulation, are folded in as C1 and C2. The first cut's figures quoted here come
      - Serious
      - The same fix as R16.
      - as R16
+
+Third review: the carry repair
+------------------------------
+
+With every locked row met on the extracted core, one reviewer probed the carry waveforms of the landed circuit,
+and another read the plan's revision for the carry repair and a second full-scale range, by hand from the
+kit's model files. R25 concerns the second range and the detector loop, which are not built yet. The fix
+column gives what was built, which departs from the plan for R23 (see the design failures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - 512 to 511 first rises about 50 LSB above the old code, is still 1.8 LSB above it at 25 ns and settles
+       in 42 to 56 ns, because an idle out cascode's source node drains into out as 1/t. A loop sampling
+       25 ns after a down-nudge sees a backward step.
+     - Serious
+     - The out and dump switches sit above their cascodes, low-Vt, each in its own well. Rows of our own at
+       every corner: 512 to 511 within 1 LSB in 25 ns, and the carry margin at least 0.1 LSB.
+     - fall_settle and carry_margin rows (settle bench, every corner)
+   * - R22
+     - The model settles with one lag and the datasheet gave only the upward carry, so a loop simulated with
+       the model cannot show the backward step.
+     - Serious
+     - The model takes a rise and a fall time constant from block runs. The model bench runs both carries on
+       the transistors and the model and prints their settling side by side, and the datasheet states both
+       carries, the large steps and what the model leaves out.
+     - model bench (transistor_rise_settle_ns, model_fall_settle_ns and the rest), datasheet
+   * - R23
+     - With only the out switch moved above its cascode, n sits 25 to 50 mV lower at out than on the divider
+       or at dump, and each carry moves by 0.5 to 1.7 LSB at ss_cold.
+     - Serious
+     - Every path passes one copy of the divider switch below its cascode. As built these are lower switches
+       that open when their path is idle, with a keeper each, because always-on copies hung the idle
+       cascodes' channels on n and slowed the fall to 56 ns.
+     - carry_dnl row (linearity without mismatch, every corner), its planted fault, dnl and fullscale
+   * - R24
+     - With only the out switch moved, every carry leaves 3 to 6 mV on vbc and 0 to 1023 lifts it by 60 to
+       85 mV, which recovers over microseconds.
+     - Serious
+     - The dump switch moves above its cascode too, so a segment change swaps one idle cascode for another.
+       What is left (1 to 2.5 mV a carry, 20 to 26 mV for 0 to 1023) is printed and stated.
+     - settle (vbc_rise_mv, vbc_fall_mv, vbc_step_up_mv), carry_margin and ramp rows at ss_cold
+   * - R25
+     - Range 1 with sampled sweeps and transient range changes, and a loop bench at every corner and seed,
+       would take CI past 150 CPU-minutes.
+     - Serious
+     - Range 1 runs one sweep a corner and its full scale through the one-point deck, and the loop runs
+       once a corner on transistors and over seeds on the model. Neither is built yet.
+     - the CI log's CPU total
+   * - R26
+     - An out switch's well on out would be forward biased by up to 1.2 V while its idle cascode holds its
+       source near n, and leak that source into out.
+     - Serious
+     - Each out and dump switch's well is tied to its own source, the cascode's drain.
+     - No row. The slip, planted as tests/faults/out_switch_well_on_out.patch, is a listed miss: it bends
+       INL by 0.5 to 1.2 LSB and puts 3 to 10 uA on code 0, and no row holds either
+   * - R27
+     - The settle bench read the current into out, which includes the 2 pF's current.
+     - Minor
+     - A 0 V source in the load diode's drain, read by the settle, ramp and model transients.
+     - settle, ramp, model
+   * - R28
+     - The ramp integrates with the trapezoidal rule, which rang by 1.5 LSB in the settle deck.
+     - Minor
+     - The ramp integrates with Gear.
+     - ramp_rises, ramp_lands
+   * - R29
+     - CI fails under Debian's own python3, where pip is refused as externally managed.
+     - Minor
+     - `make python-packages`, which .ci/run and the README's commands call, takes numpy and pytest from pip
+       or, where pip is refused, from Debian's packages.
+     - .ci/run with Debian's python3 first on PATH
+   * - R30
+     - The low-Vt out switch opens only once its gate passes its source less its threshold, late on a slow
+       rising edge, estimated 9 to 24 ns at ff with 1.62 V and 125 C.
+     - Minor
+     - The out and dump switches have their own inverters with a W 1 um pull-up, which opens them within
+       about a nanosecond.
+     - fall_settle at every corner and at the crossings (``make crossings``)

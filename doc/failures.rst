@@ -41,9 +41,9 @@ Out cascodes leave a slow tail after a large downward step
 At 1023 to 511 eight out cascodes lose their switch. Each one's source node then discharges into out through
 its own subthreshold current, which decays as 1/t, and 1 us after the step the output was still 0.7 LSB high
 at ss_cold. The settle bench took that held 511 as its reference, so the 511 to 512 rise read 0.28 LSB and the
-step was not counted. The tail is a property of switching ahead of the cascodes, so it is left in the circuit
-and printed by the settle bench as drop_tail_lsb (the change from 1 us to 3 us after the drop). The bench
-now holds 511 for 3 us before the measured edge.
+step was not counted. The tail is a property of switching ahead of the cascodes, so it was left in the circuit
+and printed by the settle bench as drop_tail_lsb, and the bench held 511 for 3 us before the measured edge.
+The switch matrix of the carry repair (below) removed the tail, and the bench holds every code for 1 us again.
 
 Extracted core made every sweep three times slower
 --------------------------------------------------
@@ -101,3 +101,47 @@ The model deck first decoded its code bits from v(code) with the rounding guard 
 decoder, floor(v(code)/2^n + 1e-3). For bit 9 that guard rounds 1023/1024 up to 1, so code 1023 read as 511
 and the model's full-scale error came out -50 %. The static benches decode only the six fine bits that way,
 where the guard is safe. The model deck now takes floor((v(code) + 0.5)/2^n), which holds for every bit.
+
+The downward carry stepped backward for 50 ns
+---------------------------------------------
+
+With the switches below the cascodes, 512 to 511 on the extracted core at tt first rose about 50 LSB above the
+old code 2 ns after the clock edge, was still 2.85 LSB above the new code 25 ns after it, on the old code's side
+of the midpoint (carry margin -2.32 LSB), and came within 1 LSB at 55 ns (the settle bench with its present
+measures on that circuit, `signoff sim` at tt). Every locked row was met, because the specification holds
+only the upward carry, but a loop that samples 25 ns after a downward nudge would have seen a backward step.
+The cause was the 1/t tail above: source 7's out cascode, whose switch below it had opened, drained its
+source node into out. The out and dump switches now sit above their cascodes, and the next two entries are
+what it took to make that settle.
+
+Always-on switch copies loaded n with the idle cascodes
+-------------------------------------------------------
+
+The first version of the repair kept each idle out or dump cascode on n through an always-on copy of the
+divider switch, as the plan had it. The cascode then sits in triode with its channel formed, and its 64 unit
+cells hang about 4.8 pF of channel on n. A source on the divider carries two of them, and the divider's
+0.65 mS is all that restores n. In hand runs of a scratch deck that steps the drivers' inputs from 511 to 512
+and back (`signoff sim` at tt, schematic leaves), n of source 7 fell 35 mV as its out cascode went into triode
+at 512 to 511 and recovered with a 16 ns time constant. The output sat 6.8 LSB below 511 at 25 ns and took
+56 ns to come within 1 LSB, and the upward carry took 20 ns. The always-on devices are now lower switches that
+open when their path is idle, so an idle cascode's channel is cut off from n, and a keeper (W 0.42 um, L 10 um,
+about 0.6 MOhm) holds it at n against leakage. The same runs gave 4 ns for 512 to 511 and 12.5 ns for 511 to
+512.
+
+Idle cascodes left short of n kicked vbc
+----------------------------------------
+
+Driven from the out switch's gate line, each lower switch opened first. A regular pfet at n turns off once its
+gate passes about n less 0.8 V, while the low-Vt switch above keeps conducting until its gate nears n less
+0.45 V, because its source rises with the cascode's drain as it turns off. The idle cascode was then cut off
+while it still carried current, drained part of its channel into out, and was left 100 to 150 mV below n.
+With fewer holes in the channels of the idle cascodes than in those they replaced, each carry left a net
+charge on vbc, 1.6 mV at tt, which the 5 uA vbc generator recovers only over microseconds. 200 ns after the
+upward carry the step read 1.23 LSB instead of 1.02, and 511 landed 0.15 LSB apart before and after the
+carries (same scratch deck at tt, without keepers). The error grows at ss_cold, where the main devices' output
+conductance is largest: with separate lower-switch inverters of L 1 um pull-up, which still open too early,
+511 landed 0.37 LSB apart there. Each
+lower switch now has its own inverter, with a weak pull-up (W 0.42 um, L 4 um) that opens it about 10 ns
+after the switch above, once the idle cascode has charged from n. In the scratch deck at ss_cold, pull-ups
+of L 2, 4, 5 and 6 um left 511 landing 0.27, 0.12, 0.07 and 0.03 LSB apart, and 512 to 511 took 9.7, 17.1,
+20.3 and 23.7 ns. L 4 um keeps 6 ns of the 25 ns for the register and the corners.

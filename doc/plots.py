@@ -1,4 +1,4 @@
-"""Datasheet plots: DNL and INL of a linearity sweep, and the 511 to 512 carry of a settle run.
+"""Datasheet plots: DNL and INL of a linearity sweep, and both carries of a settle run.
 
 Usage: python3 doc/plots.py SWEEP_FILE SAMPLE_SWEEP_FILE SETTLE_FILE LABEL SAMPLE_LABEL
 The PNGs in doc/ were written by this script; each names the run it came from.
@@ -44,22 +44,27 @@ def linearity_plot(sweeps, label):
 
 
 def settle_plot(settle_file, label):
-    time, current, clock = read_transient(settle_file, 3)
+    time, current, clock, _ = read_transient(settle_file, 4)
     edges = rising_edges(time, clock)
-    edge, after = edges[3], edges[4]
-    final = np.interp(after - 1e-9, time, current)
-    window = (time > edge - 5e-9) & (time < edge + 100e-9)
+    held = np.interp(np.append(edges[1:] - 1e-9, time[-1]), time, current)
+    lsb = (held[1] - held[0]) / 1023
 
-    figure, axis = plt.subplots(figsize=(7, 3.2))
-    axis.plot((time[window] - edge) * 1e9, (current[window] - final) / 1.5625e-6, lw=0.8)
-    axis.axhspan(-1, 1, color="tab:green", alpha=0.15, label="1 LSB band")
-    axis.axvline(25, color="tab:red", lw=0.8, ls="--", label="25 ns")
-    axis.set_ylim(-20, 5)
-    axis.set_xlabel("time after clock edge (ns)")
-    axis.set_ylabel("error (LSB of 1.5625 uA)")
-    axis.set_title(f"code 511 to 512 through the register, {label}")
-    axis.grid(alpha=0.3)
-    axis.legend(loc="lower right")
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.2), sharey=True)
+    for axis, index, name in ((axes[0], 3, "511 to 512"), (axes[1], 4, "512 to 511")):
+        edge = edges[index]
+        window = (time > edge - 5e-9) & (time < edge + 60e-9)
+        axis.plot((time[window] - edge) * 1e9, (current[window] - held[index]) / lsb, lw=0.8)
+        axis.axhspan(-1, 1, color="tab:green", alpha=0.15, label="1 LSB band")
+        axis.axhline((held[index - 1] - held[index]) / lsb / 2, color="tab:gray", lw=0.8, ls=":",
+                     label="old-new midpoint")
+        axis.axvline(25, color="tab:red", lw=0.8, ls="--", label="25 ns")
+        axis.set_ylim(-20, 20)
+        axis.set_xlabel("time after clock edge (ns)")
+        axis.set_title(f"code {name}", fontsize=10)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("error from the new code (LSB)")
+    axes[1].legend(loc="lower right", fontsize=8)
+    figure.suptitle(f"carries through the register, {label}", fontsize=10)
     figure.tight_layout()
     figure.savefig(HERE / "settle_tt.png", dpi=110)
 

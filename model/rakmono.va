@@ -54,9 +54,11 @@ module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code
     parameter real terminating_current = 1.5625e-6 from (0:inf);  // A
 
     parameter real output_conductance = 0 from [0:inf);  // S, each source in the output state
-    parameter real settling_time_constant = 5e-9 from (0:inf);  // s
+    // first-order settling toward the target, by the direction of the step
+    parameter real rise_time_constant = 5e-9 from (0:inf);  // s, target above the output
+    parameter real fall_time_constant = 5e-9 from (0:inf);  // s, target at or below the output
 
-    real threshold, total, below, steered, share, divided, target;
+    real threshold, total, below, steered, share, divided, target, tau;
     integer segment;
 
     analog begin
@@ -134,9 +136,15 @@ module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code
         if (segment != 14) total = total + output_current_14;
         if (segment != 15) total = total + output_current_15;
 
-        // first-order settling, with level holding the output current at 1 V per mA
-        I(level) <+ V(level) - 1e3 * target;
-        I(level) <+ ddt(settling_time_constant * V(level));
+        // first-order settling, with level holding the output current at 1 V per mA:
+        //     tau * ddt(V(level)) = 1e3 * target - V(level)
+        // tau is the rising time constant while the target is above the present output, the falling one
+        // otherwise; it multiplies ddt rather than sitting inside it, so a change of tau moves no charge
+        if (1e3 * target > V(level))
+            tau = rise_time_constant;
+        else
+            tau = fall_time_constant;
+        I(level) <+ tau * ddt(V(level)) - (1e3 * target - V(level));
 
         I(vdd, out) <+ 1e-3 * V(level) - segment * output_conductance * V(out, vss);
         I(vdd, dump) <+ total - 1e-3 * V(level);

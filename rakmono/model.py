@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from rakmono.sweep import DataError, read_columns
+from rakmono.settle import settle_time
+from rakmono.sweep import DataError, read_columns, read_transient
 
 SOURCES = 16
 WEIGHTS = (32, 16, 8, 4, 2, 1)
@@ -128,34 +129,115 @@ def parameters(blocks, conductance):
     return values, float(np.mean(reference)), float(current[FULLSCALE])
 
 
-def model_card(name, values, settling_time):
+def model_card(name, values, rise_time, fall_time):
     """Return the .model line of the compiled Verilog-A module."""
-    words = [f"{key}={value:.9e}" for key, value in values.items()] + [f"settling_time_constant={settling_time:.4e}"]
+    words = [f"{key}={value:.9e}" for key, value in values.items()]
+    words += [f"rise_time_constant={rise_time:.4e}", f"fall_time_constant={fall_time:.4e}"]
     return f".model {name} rakmono " + " ".join(words)
 
 
-def time_constant(path, start, stop):
-    """Return the time from the drivers' input edge until out has covered 1 - 1/e of its step.
+def crossings(time, value, level):
+    """Return the times at which value rises through level and falls through it, by linear interpolation."""
+    above = value > level
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    falling = np.flatnonzero(above[:-1] & ~above[1:])
 
-    path: time, output current and source 0's output select line, which rises at the step.
+    def at(index):
+        before, after = value[index], value[index + 1]
+        return time[index] + (time[index + 1] - time[index]) * (level - before) / (after - before)
+    return at(rising), at(falling)
+
+
+def step_time_constant(path, time, current, line, start, stop, rising):
+    """Return the time from the select line's edge after start until out has covered 1 - 1/e of its step.
+
+    The step runs from the output at start to the output at stop, and its select line must cross half its
+    largest value once, in the step's direction, between them. The output must move in the step's
+    direction by more than half of the larger of its two ends, or the step did not happen. A step between
+    codes 0 and 1023 moves by nearly all of it. The output's whole range in the file is no measure,
+    because the transistors' step down first spikes to about twice the code-1023 current.
     """
-    time, current, line = read_columns(path, 3)
-    before = current[time < start]
-    if before.size == 0 or time[-1] < stop:
-        raise DataError(f"{path}: run does not cover {start:g} to {stop:g} s")
-    edge = np.flatnonzero((time > start) & (line > 0.5 * line.max()))
-    if edge.size == 0 or line[time < start].max() > 0.5 * line.max():
-        raise DataError(f"{path}: the select line does not rise after {start:g} s")
-    edge_time = time[edge[0]]
+    word = "rise" if rising else "fall"
+    half = 0.5 * line.max()
+    if half <= 0:
+        raise DataError(f"{path}: the select line never goes high")
+    inside = (time > start) & (time <= stop)
+    ups, downs = crossings(time[inside], line[inside], half)
+    edges, others = (ups, downs) if rising else (downs, ups)
+    if (np.interp(start, time, line) > half) == rising or edges.size != 1 or others.size:
+        raise DataError(f"{path}: the select line does not {word} once between {start:g} and {stop:g} s")
+    edge = edges[0]
 
-    first, last = before[-1], np.interp(stop, time, current)
-    if last - first <= 0:
-        raise DataError(f"{path}: output did not rise over the step")
+    first, last = np.interp(start, time, current), np.interp(stop, time, current)
+    move = (last - first) if rising else (first - last)
+    if move <= 0.5 * max(abs(first), abs(last)):
+        raise DataError(f"{path}: output did not {word} over the step at {start:g} s")
     target = first + (1 - np.exp(-1)) * (last - first)
-    after = np.flatnonzero((time > edge_time) & (current >= target))
-    if after.size == 0:
-        raise DataError(f"{path}: output never reached 63 % of its step")
-    return time[after[0]] - edge_time
+    at_edge = np.interp(edge, time, current)
+    if (at_edge >= target) == rising:
+        raise DataError(f"{path}: output had covered 63 % of its {word} before the select line's edge")
+    after = (time > edge) & (time <= stop)
+    ups, downs = crossings(np.append(edge, time[after]), np.append(at_edge, current[after]), target)
+    reached = ups if rising else downs
+    if reached.size == 0:
+        raise DataError(f"{path}: output never reached 63 % of its {word} after the select line's edge")
+    return reached[0] - edge
+
+
+def time_constants(path, rise_at, fall_at, stop):
+    """Return the rising and falling time constants of the block runs' step, in seconds.
+
+    path: time, output current and source 0's output select line, which rises with the step up at
+    rise_at and falls with the step down at fall_at. Each time constant runs from the select line's edge
+    until out has covered 1 - 1/e of its step, from the output at the step's start to the output at the
+    next step (or at stop).
+    """
+    time, current, line = read_transient(path, 3)
+    if time[0] >= rise_at or time[-1] < stop:
+        raise DataError(f"{path}: run does not cover {rise_at:g} to {stop:g} s")
+    rise = step_time_constant(path, time, current, line, rise_at, fall_at, rising=True)
+    fall = step_time_constant(path, time, current, line, fall_at, stop, rising=False)
+    return rise, fall
+
+
+# the value a carry settles to is the output this long before the next edge, or at the end of the run
+HELD_BEFORE_EDGE = 1e-9
+
+
+def carry_settle_times(path, lsb):
+    """Return the up and down carries' settle times and their holds, in seconds.
+
+    path: time, output current and a line that rises at the drivers' inputs with the step up and falls
+    with the step down, once each. A carry's settle time runs from that edge (the line's 50 % crossing)
+    to the last instant at which the output is more than lsb from its final value, the output 1 ns
+    before the next edge or at the end of the run. Each step must move the output by more than half
+    an LSB in its direction, or it did not happen.
+    """
+    if not lsb > 0:
+        raise DataError(f"LSB is {lsb:g} A, expected positive")
+    time, current, line = read_transient(path, 3)
+    half = 0.5 * line.max()
+    if half <= 0:
+        raise DataError(f"{path}: the drivers' input line never goes high")
+    ups, downs = crossings(time, line, half)
+    if ups.size != 1 or downs.size != 1 or downs[0] < ups[0]:
+        raise DataError(f"{path}: the drivers' input line rises {ups.size} and falls {downs.size} times,"
+                        " expected once each, rising first")
+    up, down = ups[0], downs[0]
+    if up - HELD_BEFORE_EDGE < time[0]:
+        raise DataError(f"{path}: run starts less than {HELD_BEFORE_EDGE * 1e9:g} ns before the step up")
+    if time[-1] - down < 2 * HELD_BEFORE_EDGE:
+        raise DataError(f"{path}: run ends within {2 * HELD_BEFORE_EDGE * 1e9:g} ns of the step down")
+
+    before, high, low = np.interp([up - HELD_BEFORE_EDGE, down - HELD_BEFORE_EDGE, time[-1]], time, current)
+    rose, fell = (high - before) / lsb, (high - low) / lsb
+    if rose <= 0.5:
+        raise DataError(f"{path}: output rose by {rose:.3g} LSB at the step up, so it did not step up")
+    if fell <= 0.5:
+        raise DataError(f"{path}: output fell by {fell:.3g} LSB at the step down, so it did not step down")
+    rise = settle_time(time, current, up, down - HELD_BEFORE_EDGE, high, lsb)
+    fall = settle_time(time, current, down, time[-1], low, lsb)
+    return {"rise": rise, "fall": fall, "rise_hold": down - up, "fall_hold": time[-1] - down}
 
 
 def main(argv=None):

@@ -1,10 +1,12 @@
+import importlib.util
+import re
 import subprocess
 
 import numpy as np
 import pytest
 
 from rakmono import model
-from rakmono.sweep import DataError
+from rakmono.sweep import DataError, read_columns
 
 from conftest import ROOT
 
@@ -116,30 +118,224 @@ def test_negative_conductance_fails(tmp_path):
         model.parameters(blocks, conductance)
 
 
-def test_time_constant_known_answer(tmp_path):
-    time = np.linspace(0, 80e-9, 8001)
-    edge = 20.05e-9
-    line = np.where(time > edge, 1.8, 0.0)
-    current = np.where(time > edge, 1.6e-3 * (1 - np.exp(-(time - edge) / 5e-9)), 0.0)
-    path = write(tmp_path / "step.dat", ["time", "iout", "v(sel_out_0)"], np.column_stack([time, current, line]))
-    assert model.time_constant(path, 20e-9, 80e-9) == pytest.approx(5e-9, rel=0.01)
+# the step run: code 0 to 1023 with its select line's edge at RISE_EDGE, back to 0 at FALL_EDGE
+STEP_UP_AT, STEP_DOWN_AT, STEP_STOP = 20e-9, 80e-9, 140e-9
+RISE_EDGE, FALL_EDGE = 20.05e-9, 80.05e-9
+RISE_TAU, FALL_TAU = 6e-9, 2.5e-9
+FULLSCALE = 1.6e-3
 
-    write(path, ["time", "iout", "v(sel_out_0)"], np.column_stack([time, current, 0 * line]))
-    with pytest.raises(DataError, match="does not rise"):
-        model.time_constant(path, 20e-9, 80e-9)
+
+def ramp(time, edge, width=100e-12):
+    """0 to 1 through a linear edge that crosses one half at edge."""
+    return np.clip((time - edge) / width + 0.5, 0, 1)
+
+
+def step_waveform(time, rise_tau=RISE_TAU, fall_tau=FALL_TAU, fall=True):
+    up = np.where(time > RISE_EDGE, FULLSCALE * (1 - np.exp(-(time - RISE_EDGE) / rise_tau)), 0.0)
+    if not fall:
+        return up
+    held = FULLSCALE * (1 - np.exp(-(FALL_EDGE - RISE_EDGE) / rise_tau))
+    return np.where(time > FALL_EDGE, held * np.exp(-(time - FALL_EDGE) / fall_tau), up)
+
+
+def step_line(time, fall=True):
+    return 1.8 * (ramp(time, RISE_EDGE) - (ramp(time, FALL_EDGE) if fall else 0))
+
+
+def write_step(path, time, current, line):
+    return write(path, ["time", "i(v.xload.vdrain)", "v(sel_out_0)"], np.column_stack([time, current, line]))
+
+
+def expected_time_constants(time, current):
+    """The 63 % crossings of the synthetic steps, solved from their exponentials."""
+    start, held, stop = np.interp([STEP_UP_AT, STEP_DOWN_AT, STEP_STOP], time, current)
+    rise_target = start + (1 - np.exp(-1)) * (held - start)
+    fall_target = held - (1 - np.exp(-1)) * (held - stop)
+    fall_start = np.interp(FALL_EDGE, time, current)
+    return -RISE_TAU * np.log(1 - rise_target / FULLSCALE), -FALL_TAU * np.log(fall_target / fall_start)
+
+
+def test_time_constants_known_answer(tmp_path):
+    time = np.linspace(0, STEP_STOP, 14001)
+    current = step_waveform(time)
+    path = write_step(tmp_path / "step.dat", time, current, step_line(time))
+    rise, fall = model.time_constants(path, STEP_UP_AT, STEP_DOWN_AT, STEP_STOP)
+    expected_rise, expected_fall = expected_time_constants(time, current)
+
+    # a rise and fall swapped, or both taken from one step, would miss by more than a factor of 2
+    assert rise == pytest.approx(expected_rise, rel=2e-3)
+    assert fall == pytest.approx(expected_fall, rel=2e-3)
+    assert rise == pytest.approx(RISE_TAU, rel=0.01)
+    assert fall == pytest.approx(FALL_TAU, rel=0.01)
+
+
+def test_time_constants_through_a_spike(tmp_path):
+    """A step down that first spikes above the code-1023 current, as the transistors' did, still counts."""
+    time = np.linspace(0, STEP_STOP, 14001)
+    current = step_waveform(time)
+    delay = time[time > FALL_EDGE] - FALL_EDGE
+    current[time > FALL_EDGE] += 3e-3 * np.exp(-delay / 0.3e-9) * (1 - np.exp(-delay / 0.05e-9))
+    path = write_step(tmp_path / "step.dat", time, current, step_line(time))
+    rise, fall = model.time_constants(path, STEP_UP_AT, STEP_DOWN_AT, STEP_STOP)
+    assert rise == pytest.approx(RISE_TAU, rel=0.01)
+    assert FALL_TAU < fall < 2 * FALL_TAU
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda time: (step_waveform(time), step_line(time, fall=False)), "does not fall once"),
+    (lambda time: (step_waveform(time), 0 * time), "never goes high"),
+    (lambda time: (step_waveform(time), 1.8 * ramp(time, RISE_EDGE) - 1.8 * ramp(time, 50e-9)
+                   + 1.8 * ramp(time, 60e-9) - 1.8 * ramp(time, FALL_EDGE)), "does not rise once"),
+    (lambda time: (step_waveform(time, fall=False), step_line(time)), "did not fall"),
+    (lambda time: (0 * time + 1e-9, step_line(time)), "did not rise"),
+])
+def test_time_constants_need_both_steps(tmp_path, make, message):
+    time = np.linspace(0, STEP_STOP, 14001)
+    path = write_step(tmp_path / "step.dat", time, *make(time))
+    with pytest.raises(DataError, match=message):
+        model.time_constants(path, STEP_UP_AT, STEP_DOWN_AT, STEP_STOP)
+
+
+def test_time_constants_short_run_fails(tmp_path):
+    time = np.linspace(0, 120e-9, 12001)
+    path = write_step(tmp_path / "step.dat", time, step_waveform(time), step_line(time))
+    with pytest.raises(DataError, match="does not cover"):
+        model.time_constants(path, STEP_UP_AT, STEP_DOWN_AT, STEP_STOP)
+
+
+def replace_field(text, line, field, word):
+    lines = text.splitlines()
+    fields = lines[line - 1].split()
+    fields[field] = word
+    lines[line - 1] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
+GARBLE = [
+    (lambda text: text.replace("e-04", "x-04", 1), "is not a number"),
+    (lambda text: text[:-30], "truncated"),
+    (lambda text: text.replace(" i(v.xload.vdrain)", "", 1), "header has"),
+    (lambda text: replace_field(text, 3, 1, "nan"), "not a finite number"),
+    (lambda text: "", "empty file"),
+]
+
+
+@pytest.mark.parametrize("edit, message", GARBLE)
+def test_garbled_step_run_fails(tmp_path, edit, message):
+    time = np.linspace(0, STEP_STOP, 14001)
+    path = write_step(tmp_path / "step.dat", time, step_waveform(time), step_line(time))
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(DataError, match=message):
+        model.time_constants(path, STEP_UP_AT, STEP_DOWN_AT, STEP_STOP)
+
+
+def test_missing_step_run_fails(tmp_path):
+    with pytest.raises(DataError, match="cannot read"):
+        model.time_constants(tmp_path / "step.dat", STEP_UP_AT, STEP_DOWN_AT, STEP_STOP)
+
+
+# the carry run: 511 held, 512 with its drivers' input edge at UP_EDGE, 511 again at DOWN_EDGE
+LSB = 1.5625e-6
+AT_511 = 0.8e-3
+UP_EDGE, DOWN_EDGE, CARRY_STOP = 20.05e-9, 220.05e-9, 420e-9
+DIP, DIP_TAU = 300 * LSB, 2e-9
+EXCURSION, EXCURSION_TAU = 50 * LSB, 10e-9
+
+
+def carry_waveform(time, step=1.02 * LSB, back=True):
+    """A dip after the step up and a backward excursion after the step down, each decaying exponentially.
+
+    The last instant more than 1 LSB from the final value is tau * ln(amplitude / LSB) after each edge.
+    """
+    current = np.full_like(time, AT_511)
+    up = (time > UP_EDGE) & (time <= DOWN_EDGE)
+    current[up] += step - DIP * np.exp(-(time[up] - UP_EDGE) / DIP_TAU)
+    down = time > DOWN_EDGE
+    current[down] += (0 if back else step) + EXCURSION * np.exp(-(time[down] - DOWN_EDGE) / EXCURSION_TAU)
+    return current
+
+
+def carry_line(time):
+    return 1.8 * (ramp(time, UP_EDGE) - ramp(time, DOWN_EDGE))
+
+
+def write_carry(path, time, current, line):
+    return write(path, ["time", "i(v.xload.vdrain)", "v(sel_out_7)"], np.column_stack([time, current, line]))
+
+
+def test_carry_settle_known_answer(tmp_path):
+    time = np.linspace(0, CARRY_STOP, 42001)
+    path = write_carry(tmp_path / "carry.dat", time, carry_waveform(time), carry_line(time))
+    carry = model.carry_settle_times(path, LSB)
+
+    # 11.4 ns up and 39.1 ns down, so a swap or one carry read twice fails
+    assert carry["rise"] == pytest.approx(DIP_TAU * np.log(DIP / LSB), rel=1e-3)
+    assert carry["fall"] == pytest.approx(EXCURSION_TAU * np.log(EXCURSION / LSB), rel=1e-3)
+    assert carry["rise_hold"] == pytest.approx(DOWN_EDGE - UP_EDGE)
+    assert carry["fall_hold"] == pytest.approx(CARRY_STOP - DOWN_EDGE)
+
+
+def test_carry_settle_of_a_clean_step(tmp_path):
+    """A carry with no glitch is within 1 LSB of its final value as soon as it has moved a little."""
+    time = np.linspace(0, CARRY_STOP, 42001)
+    current = np.where((time > UP_EDGE) & (time <= DOWN_EDGE), AT_511 + 1.2 * LSB, AT_511)
+    path = write_carry(tmp_path / "carry.dat", time, current, carry_line(time))
+    carry = model.carry_settle_times(path, LSB)
+    assert carry["rise"] == pytest.approx(0.0, abs=0.02e-9)
+    assert carry["fall"] == pytest.approx(0.0, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda time: (carry_waveform(time, step=0.3 * LSB), carry_line(time)), "did not step up"),
+    (lambda time: (carry_waveform(time, back=False), carry_line(time)), "did not step down"),
+    (lambda time: (carry_waveform(time), 1.8 * ramp(time, UP_EDGE)), "rises 1 and falls 0 times"),
+    (lambda time: (carry_waveform(time), carry_line(time) + 1.8 * ramp(time, 300e-9) - 1.8 * ramp(time, 350e-9)),
+     "rises 2 and falls 2 times"),
+    (lambda time: (carry_waveform(time), 1.8 - carry_line(time)), "rises 1 and falls 1 times"),
+    (lambda time: (carry_waveform(time), 0 * time), "never goes high"),
+])
+def test_carry_settle_needs_both_steps(tmp_path, make, message):
+    time = np.linspace(0, CARRY_STOP, 42001)
+    path = write_carry(tmp_path / "carry.dat", time, *make(time))
+    with pytest.raises(DataError, match=message):
+        model.carry_settle_times(path, LSB)
+
+
+@pytest.mark.parametrize("edit, message", GARBLE + [
+    (lambda text: "\n".join(text.splitlines()[:1] + text.splitlines()[:0:-1]) + "\n", "time runs backward"),
+])
+def test_garbled_carry_run_fails(tmp_path, edit, message):
+    time = np.linspace(0, CARRY_STOP, 42001)
+    path = write_carry(tmp_path / "carry.dat", time, carry_waveform(time), carry_line(time))
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(DataError, match=message):
+        model.carry_settle_times(path, LSB)
+
+
+def test_missing_carry_run_fails(tmp_path):
+    with pytest.raises(DataError, match="cannot read"):
+        model.carry_settle_times(tmp_path / "carry.dat", LSB)
+
+
+def compile_model(folder):
+    osdi = folder / "rakmono.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model/rakmono.va"), "-o", str(osdi)], check=True, capture_output=True)
+    return osdi
+
+
+PINS = " ".join(f"code_{bit}" for bit in range(9, -1, -1))
 
 
 def test_compiled_model_follows_its_equation(tmp_path):
     """The Verilog-A module at fixed out voltage, code by code, against the equation."""
-    osdi = tmp_path / "rakmono.osdi"
-    subprocess.run(["openvaf", str(ROOT / "model/rakmono.va"), "-o", str(osdi)], check=True, capture_output=True)
+    osdi = compile_model(tmp_path)
     values, _, _ = model.parameters(*block_runs(tmp_path))
     codes = [0, 1, 2, 40, 63, 64, 65, 511, 512, 1000, 1023]
     out = 0.5
 
     pins = " ".join(f"code_{bit}" for bit in range(9, -1, -1))
     deck = ["* compiled model at fixed codes", "vvdd vdd 0 1.8", "vout out 0 0.5", "vdump dump 0 0",
-            f"nmodel vdd 0 out dump {pins} dac", model.model_card("dac", values, 5e-9)]
+            f"nmodel vdd 0 out dump {pins} dac", model.model_card("dac", values, 5e-9, 2e-9)]
     deck += [f"vcode_{bit} code_{bit} 0 0" for bit in range(10)]
     deck += [".control", f"pre_osdi {osdi}", "set numdgt=12"]
     for code in codes:
@@ -169,3 +365,189 @@ def test_compiled_model_follows_its_equation(tmp_path):
         dumped = output[segment + 1:].sum() + divider[segment] * (1 - steered)
         assert printed[code][0] == pytest.approx(expected, rel=1e-7, abs=1e-12), code
         assert printed[code][1] == pytest.approx(dumped, rel=1e-6, abs=1e-12), code
+
+
+def test_compiled_model_settles_by_direction(tmp_path):
+    """The Verilog-A module at fixed out voltage, stepped up and then down, against its equation.
+
+    tau * d(level)/dt = target - level, with the rising time constant on the way up and the falling one
+    on the way down, and out at 0.5 V through each output source's conductance at once.
+    """
+    osdi = compile_model(tmp_path)
+    values, _, _ = model.parameters(*block_runs(tmp_path))
+    rise_tau, fall_tau = 5e-9, 2e-9
+    codes, edges, stop = (100, 900, 300), (5e-9, 45e-9), 70e-9
+    out = 0.5
+
+    deck = ["* compiled model stepped up and down", "vvdd vdd 0 1.8", f"vout out 0 {out}", "vdump dump 0 0",
+            f"nmodel vdd 0 out dump {PINS} dac", model.model_card("dac", values, rise_tau, fall_tau)]
+    for bit in range(10):
+        levels = [1.8 * (code >> bit & 1) for code in codes]
+        points = [f"0 {levels[0]}"]
+        for edge, before, after in zip(edges, levels, levels[1:]):
+            points += [f"{edge - 5e-12:.6e} {before}", f"{edge + 5e-12:.6e} {after}"]
+        deck.append(f"vcode_{bit} code_{bit} 0 pwl({' '.join(points)})")
+    deck += [".option reltol=1e-6 abstol=1e-13 method=gear", ".control", f"pre_osdi {osdi}",
+             f"tran 10p {stop:g} 0 20p", "set wr_singlescale", "set wr_vecnames", "wrdata step.dat i(vout)",
+             ".endc", ".end"]
+    (tmp_path / "step.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True)
+    time, current = read_columns(tmp_path / "step.dat", 2)
+
+    output = np.array([values[f"output_current_{source}"] for source in range(SOURCES)])
+    divider = np.array([values[f"divider_current_{source}"] for source in range(SOURCES)])
+    branches = np.array([values[f"branch_current_{weight}"] for weight in model.WEIGHTS])
+    share = branches / (branches.sum() + values["terminating_current"])
+
+    def target(code):
+        segment, fine = divmod(code, 64)
+        return output[:segment].sum() + divider[segment] * share[(fine & np.array(model.WEIGHTS)) > 0].sum()
+
+    def conductance(code):
+        return code // 64 * values["output_conductance"] * out
+
+    # first-order lag from one target to the next
+    start, middle, end = (target(code) for code in codes)
+    held = middle + (start - middle) * np.exp(-(edges[1] - edges[0]) / rise_tau)
+    checks = []
+    for delay in (0.5e-9, 2e-9, 5e-9, 10e-9, 20e-9):
+        lag = middle + (start - middle) * np.exp(-delay / rise_tau)
+        checks.append((edges[0] + delay, lag - conductance(codes[1])))
+    for delay in (0.2e-9, 1e-9, 2e-9, 5e-9, 20e-9):
+        lag = end + (held - end) * np.exp(-delay / fall_tau)
+        checks.append((edges[1] + delay, lag - conductance(codes[2])))
+    checks.append((edges[0] - 1e-9, start - conductance(codes[0])))
+
+    for instant, expected in checks:
+        # 1e-4 of the 1.25 mA step is 0.08 LSB
+        assert np.interp(instant, time, current) == pytest.approx(expected, abs=1e-4 * (middle - start)), \
+            (instant, result.stdout[-2000:] + result.stderr[-2000:])
+
+
+def load_bench():
+    """benches/model.py as a module, which shares its name with rakmono.model."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """The model bench with ngspice replaced by files of a known DAC, and the decks it writes."""
+    bench = load_bench()
+    osdi = tmp_path / "rakmono.osdi"
+    osdi.write_text("")
+    monkeypatch.setattr(bench, "OSDI", osdi)
+    environment = {"SIGNOFF_DIR": tmp_path, "SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": tmp_path / "header.spice",
+                   "SIGNOFF_NETLIST": tmp_path / "cells.spice"}
+    for name, value in environment.items():
+        monkeypatch.setenv(name, str(value))
+
+    codes = np.arange(1024)
+    sweep = codes * LSB * (1 + 1e-4 * np.sin(codes))
+    step_time = np.linspace(0, bench.STEP_STOP, 14001)
+    carry_time = np.linspace(0, bench.CARRY_STOP, 42001)
+    written = {}
+
+    def simulate(folder, name, text):
+        written[name] = text
+        if name == "blocks":
+            block_runs(folder)
+        elif name == "step":
+            write_step(folder / "step.dat", step_time, step_waveform(step_time), step_line(step_time))
+        elif name == "model":
+            write(folder / "model.dat", ["v-sweep", "iout"], np.column_stack([codes, sweep]))
+        elif name == "transistor":
+            write(folder / "transistor.dat", ["v-sweep", "iout", "iref"],
+                  np.column_stack([codes, sweep, np.full(1024, REFERENCE)]))
+        elif name == "carry":
+            write_carry(folder / "carry.dat", carry_time, carry_waveform(carry_time), carry_line(carry_time))
+        elif name == "model_carry":
+            current = np.where(carry_line(carry_time) > 0.9, AT_511 + LSB, AT_511)
+            write_carry(folder / "model_carry.dat", carry_time, current, carry_line(carry_time))
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    bench.written = written
+    return bench
+
+
+def test_bench_prints_both_time_constants_and_carries(bench, capsys):
+    assert bench.main([]) == 0
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M)}
+    assert list(bench.written) == ["blocks", "step", "model", "transistor", "carry", "model_carry"]
+
+    assert figures["rise_time_constant_ns"] == pytest.approx(RISE_TAU * 1e9, rel=0.01)
+    assert figures["fall_time_constant_ns"] == pytest.approx(FALL_TAU * 1e9, rel=0.01)
+    rise, fall = DIP_TAU * np.log(DIP / LSB) * 1e9, EXCURSION_TAU * np.log(EXCURSION / LSB) * 1e9
+    assert figures["transistor_rise_settle_ns"] == pytest.approx(rise, rel=2e-3)
+    assert figures["transistor_fall_settle_ns"] == pytest.approx(fall, rel=2e-3)
+    assert figures["model_rise_settle_ns"] == pytest.approx(0, abs=0.02)
+    assert figures["model_fall_settle_ns"] == pytest.approx(0, abs=0.02)
+    assert figures["rise_settle_difference_ns"] == pytest.approx(rise, rel=2e-3)
+    assert figures["fall_settle_difference_ns"] == pytest.approx(fall, rel=2e-3)
+
+    # the model runs with both time constants
+    card = next(line for line in bench.written["model_carry"].splitlines() if line.startswith(".model"))
+    parameters = dict(word.split("=") for word in card.split()[3:])
+    assert float(parameters["rise_time_constant"]) == pytest.approx(RISE_TAU, rel=0.01)
+    assert float(parameters["fall_time_constant"]) == pytest.approx(FALL_TAU, rel=0.01)
+
+
+def test_bench_transients_read_the_drain_current_with_gear(bench):
+    bench.main([])
+    for name in ("step", "carry", "model_carry"):
+        text = bench.written[name]
+        assert "wrdata" in text and f"wrdata {name}.dat i(v.xload.vdrain) " in text, name
+        assert "method=gear" in text and "bypass" not in text, name
+    for name in ("carry", "model_carry"):
+        reltol = float(re.search(r"reltol=(\S+)", bench.written[name]).group(1))
+        assert reltol <= 1e-5, name
+        # the operating point at 511 first: the code starts at 511 and holds it before the step up
+        assert re.search(r"pwl\(0\.0000e\+00 511 \S+ 511 \S+ 512 \S+ 512 \S+ 511\)", bench.written[name]), name
+
+
+def test_bench_transistor_decks_share_devices_in_order(bench):
+    """Every transistor deck has the same kit devices in the same order, xdut then xload."""
+    bench.main([])
+    devices = {}
+    for name in ("blocks", "step", "transistor", "carry"):
+        lines = bench.written[name].splitlines()
+        devices[name] = [line for line in lines if line[:1].lower() == "x" or line.startswith(".include")
+                         and "decoded.spice" not in line]
+    assert [line.split()[0] for line in devices["blocks"] if line.startswith("x")] == ["xdut", "xload"]
+    for name in ("step", "transistor", "carry"):
+        assert devices[name] == devices["blocks"], name
+
+
+def test_bench_static_leaves_transients_out(bench, capsys):
+    assert bench.main(["--static"]) == 0
+    out = capsys.readouterr().out
+    assert list(bench.written) == ["blocks", "model"]
+    assert "settle" not in out and "time_constant" not in out
+    assert "rise_time_constant=5.0000e-09" in bench.written["model"]
+
+
+def test_bench_fails_on_a_failed_step(bench, capsys, monkeypatch):
+    simulate = bench.simulate
+
+    def broken(folder, name, text):
+        simulate(folder, name, text)
+        if name == "carry":
+            (folder / "carry.dat").write_text("time i(v.xload.vdrain)\n")
+
+    monkeypatch.setattr(bench, "simulate", broken)
+    assert bench.main([]) == 1
+    assert "header has 2 columns" in capsys.readouterr().err
+
+
+def test_bench_refuses_a_transient_operating_point(tmp_path, monkeypatch):
+    """ngspice falls back to a transient operating point without an error line; the bench stops there."""
+    bench = load_bench()
+
+    def simulate(folder, name, text):
+        (folder / f"{name}.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+
+    monkeypatch.setattr(bench.decks, "simulate", simulate)
+    with pytest.raises(DataError, match="operating point failed"):
+        bench.simulate(tmp_path, "carry", "")

@@ -4,44 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {Segment switches and cascodes} -100 -1000 0 0 0.5 0.5 {}
-T {switches W 24 L 0.15 nf 4, under 50 mV at 100 uA
-with 0.26 V overdrive at ss_cold
-all three alike, so n stays put} 1300 -790 0 0 0.25 0.25 {}
-T {cascodes, 64 divider unit cells in parallel,
-the same device the divider presents} 1300 -560 0 0 0.25 0.25 {}
-T {estimated wire loads, and n from the core's edge to its switches} 1300 -380 0 0 0.25 0.25 {}
-N 320 -840 320 -750 {lab=n[15:0] bus=true}
-N 320 -720 440 -720 {lab=vdd}
-N 720 -840 720 -750 {lab=n[15:0] bus=true}
-N 720 -720 840 -720 {lab=vdd}
-N 1120 -840 1120 -750 {lab=n[15:0] bus=true}
-N 1120 -720 1240 -720 {lab=vdd}
-N 200 -840 320 -840 {lab=n[15:0] bus=true}
-N 320 -840 720 -840 {lab=n[15:0] bus=true}
-N 720 -840 1120 -840 {lab=n[15:0] bus=true}
-N 320 -690 320 -620 {lab=a[15:0] bus=true}
-N 320 -620 320 -550 {lab=a[15:0] bus=true}
-N 320 -520 440 -520 {lab=vdd}
-N 320 -490 320 -420 {lab=out}
-N 320 -420 320 -390 {lab=out}
-N 1120 -690 1120 -620 {lab=c[15:0] bus=true}
-N 1120 -620 1120 -550 {lab=c[15:0] bus=true}
-N 1120 -520 1240 -520 {lab=vdd}
-N 1120 -490 1120 -420 {lab=dump}
-N 1120 -420 1120 -390 {lab=dump}
-N 720 -690 720 -420 {lab=div}
-N 720 -420 720 -390 {lab=div}
-C {devices/iopin.sym} -20 -880 0 0 {name=p1 lab=vdd}
-C {devices/ipin.sym} -20 -840 0 0 {name=p2 lab=vbc}
-C {devices/opin.sym} -20 -800 0 0 {name=p3 lab=out}
-C {devices/opin.sym} -20 -760 0 0 {name=p4 lab=dump}
-C {devices/opin.sym} -20 -720 0 0 {name=p5 lab=div}
-C {devices/ipin.sym} -20 -680 0 0 {name=p6 lab=n[15:0]}
-C {devices/ipin.sym} -20 -640 0 0 {name=p7 lab=gout[15:0]}
-C {devices/ipin.sym} -20 -600 0 0 {name=p8 lab=gdiv[15:0]}
-C {devices/ipin.sym} -20 -560 0 0 {name=p9 lab=gdump[15:0]}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -720 0 0 {name=MSO[15:0]
+T {Segment switches and cascodes} -100 -1300 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -20 -1200 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -20 -1160 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -20 -1120 0 0 {name=p3 lab=vbc}
+C {devices/opin.sym} -20 -1080 0 0 {name=p4 lab=out}
+C {devices/opin.sym} -20 -1040 0 0 {name=p5 lab=dump}
+C {devices/opin.sym} -20 -1000 0 0 {name=p6 lab=div}
+C {devices/ipin.sym} -20 -960 0 0 {name=p7 lab=n[15:0]}
+C {devices/ipin.sym} -20 -920 0 0 {name=p8 lab=gout[15:0]}
+C {devices/ipin.sym} -20 -880 0 0 {name=p9 lab=gdiv[15:0]}
+C {devices/ipin.sym} -20 -840 0 0 {name=p10 lab=gdump[15:0]}
+C {devices/ipin.sym} -20 -800 0 0 {name=p11 lab=glo[15:0]}
+C {devices/ipin.sym} -20 -760 0 0 {name=p12 lab=gld[15:0]}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=MSD[15:0]
 W=24
 L=0.15
 nf=4
@@ -55,9 +31,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 280 -720 0 0 {name=l1 sig_type=std_logic lab=gout[15:0]}
-C {devices/lab_pin.sym} 440 -720 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -720 0 0 {name=MSD[15:0]
+C {devices/lab_pin.sym} 280 -1000 0 0 {name=l1 sig_type=std_logic lab=gdiv[15:0]}
+C {devices/lab_pin.sym} 320 -1030 0 1 {name=l2 sig_type=std_logic lab=n[15:0]}
+C {devices/lab_pin.sym} 320 -1000 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -970 0 1 {name=l4 sig_type=std_logic lab=div}
+T {divider switch W 24 L 0.15 nf 4, under 50 mV at 100 uA
+with 0.26 V overdrive at ss_cold} 360 -1060 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -760 0 0 {name=MAO[15:0]
 W=24
 L=0.15
 nf=4
@@ -71,26 +51,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -720 0 0 {name=l3 sig_type=std_logic lab=gdiv[15:0]}
-C {devices/lab_pin.sym} 840 -720 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -720 0 0 {name=MSX[15:0]
-W=24
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1080 -720 0 0 {name=l5 sig_type=std_logic lab=gdump[15:0]}
-C {devices/lab_pin.sym} 1240 -720 0 1 {name=l6 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 200 -840 0 0 {name=l7 sig_type=std_logic lab=n[15:0]}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -520 0 0 {name=MCO[15:0]
+C {devices/lab_pin.sym} 280 -760 0 0 {name=l5 sig_type=std_logic lab=glo[15:0]}
+C {devices/lab_pin.sym} 320 -790 0 1 {name=l6 sig_type=std_logic lab=n[15:0]}
+C {devices/lab_pin.sym} 320 -760 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -730 0 1 {name=l8 sig_type=std_logic lab=os[15:0]}
+T {lower out switch, a copy of the divider switch, so n sees
+the same drop in every state. It opens after the out switch,
+once the idle cascode has charged from n, and then keeps the
+idle cascode's channel (about 4.8 pF) off n, which would slow n} 360 -830 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -640 0 0 {name=MCO[15:0]
 W=3
 L=3
 nf=1
@@ -104,15 +73,91 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -620 0 1 {name=l8 sig_type=std_logic lab=a[15:0]}
-C {devices/lab_pin.sym} 280 -520 0 0 {name=l9 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 440 -520 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 -420 0 1 {name=l11 sig_type=std_logic lab=out}
-C {devices/capa.sym} 320 -360 0 0 {name=C_wire_out
-m=1
-value=200f}
-C {devices/lab_pin.sym} 320 -330 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -520 0 0 {name=MCX[15:0]
+C {devices/lab_pin.sym} 280 -640 0 0 {name=l9 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 320 -670 0 1 {name=l10 sig_type=std_logic lab=os[15:0]}
+C {devices/lab_pin.sym} 320 -640 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -610 0 1 {name=l12 sig_type=std_logic lab=a[15:0]}
+T {out cascode, 64 divider unit cells,
+the same device the divider presents} 360 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -520 0 0 {name=MSO[15:0]
+W=2
+L=0.35
+nf=1
+mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 -520 0 0 {name=l13 sig_type=std_logic lab=gout[15:0]}
+C {devices/lab_pin.sym} 320 -550 0 1 {name=l14 sig_type=std_logic lab=a[15:0]}
+C {devices/lab_pin.sym} 320 -520 0 1 {name=l15 sig_type=std_logic lab=a[15:0]}
+C {devices/lab_pin.sym} 320 -490 0 1 {name=l16 sig_type=std_logic lab=out}
+T {out switch above the cascode, low-Vt W 2 L 0.35 m 16, well on a:
+68 mV at 100 uA, ss_cold, out at 0.8 V. An idle cascode
+sits at n in triode with its channel formed and a floats
+up to n, so a well on out would leak it into out} 360 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -760 0 0 {name=MKO[15:0]
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 80 -760 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 120 -790 0 1 {name=l18 sig_type=std_logic lab=n[15:0]}
+C {devices/lab_pin.sym} 120 -760 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 -730 0 1 {name=l20 sig_type=std_logic lab=os[15:0]}
+T {keepers W 0.42 L 10, about 0.6 MOhm: hold an idle
+cascode at n against leakage, 3 us with its channel} -100 -700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -760 0 0 {name=MKX[15:0]
+W=0.42
+L=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 -760 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 -790 0 1 {name=l22 sig_type=std_logic lab=n[15:0]}
+C {devices/lab_pin.sym} 920 -760 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 -730 0 1 {name=l24 sig_type=std_logic lab=ds[15:0]}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -760 0 0 {name=MAX[15:0]
+W=24
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 -760 0 0 {name=l25 sig_type=std_logic lab=gld[15:0]}
+C {devices/lab_pin.sym} 1120 -790 0 1 {name=l26 sig_type=std_logic lab=n[15:0]}
+C {devices/lab_pin.sym} 1120 -760 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 -730 0 1 {name=l28 sig_type=std_logic lab=ds[15:0]}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -640 0 0 {name=MCX[15:0]
 W=3
 L=3
 nf=1
@@ -126,21 +171,58 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -620 0 1 {name=l13 sig_type=std_logic lab=c[15:0]}
-C {devices/lab_pin.sym} 1080 -520 0 0 {name=l14 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 1240 -520 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1120 -420 0 1 {name=l16 sig_type=std_logic lab=dump}
-C {devices/capa.sym} 1120 -360 0 0 {name=C_wire_dump
-m=1
-value=200f}
-C {devices/lab_pin.sym} 1120 -330 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 -420 0 1 {name=l18 sig_type=std_logic lab=div}
-C {devices/capa.sym} 720 -360 0 0 {name=C_wire_div
-m=1
-value=100f}
-C {devices/lab_pin.sym} 720 -330 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 160 -900 0 0 {name=C_wire_n[15:0]
+C {devices/lab_pin.sym} 1080 -640 0 0 {name=l29 sig_type=std_logic lab=vbc}
+C {devices/lab_pin.sym} 1120 -670 0 1 {name=l30 sig_type=std_logic lab=ds[15:0]}
+C {devices/lab_pin.sym} 1120 -640 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 -610 0 1 {name=l32 sig_type=std_logic lab=d[15:0]}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -520 0 0 {name=MSX[15:0]
+W=2
+L=0.35
+nf=1
+mult=16
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 -520 0 0 {name=l33 sig_type=std_logic lab=gdump[15:0]}
+C {devices/lab_pin.sym} 1120 -550 0 1 {name=l34 sig_type=std_logic lab=d[15:0]}
+C {devices/lab_pin.sym} 1120 -520 0 1 {name=l35 sig_type=std_logic lab=d[15:0]}
+C {devices/lab_pin.sym} 1120 -490 0 1 {name=l36 sig_type=std_logic lab=dump}
+T {dump path as the out path, so a segment change swaps
+one idle cascode for another and vbc sees little net charge} 1160 -820 0 0 0.25 0.25 {}
+T {estimated wire loads; a and d also carry the switch's n-well (30 fF)} 300 -360 0 0 0.25 0.25 {}
+C {devices/capa.sym} 300 -280 0 0 {name=C_wire_n[15:0]
 m=1
 value=20f}
-C {devices/lab_pin.sym} 160 -930 0 1 {name=l20 sig_type=std_logic lab=n[15:0]}
-C {devices/lab_pin.sym} 160 -870 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 300 -310 0 1 {name=l37 sig_type=std_logic lab=n[15:0]}
+C {devices/lab_pin.sym} 300 -250 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {devices/capa.sym} 500 -280 0 0 {name=C_wire_a[15:0]
+m=1
+value=40f}
+C {devices/lab_pin.sym} 500 -310 0 1 {name=l39 sig_type=std_logic lab=a[15:0]}
+C {devices/lab_pin.sym} 500 -250 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 700 -280 0 0 {name=C_wire_d[15:0]
+m=1
+value=40f}
+C {devices/lab_pin.sym} 700 -310 0 1 {name=l41 sig_type=std_logic lab=d[15:0]}
+C {devices/lab_pin.sym} 700 -250 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 900 -280 0 0 {name=C_wire_out
+m=1
+value=200f}
+C {devices/lab_pin.sym} 900 -310 0 1 {name=l43 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 900 -250 0 1 {name=l44 sig_type=std_logic lab=vdd}
+C {devices/capa.sym} 1100 -280 0 0 {name=C_wire_dump
+m=1
+value=200f}
+C {devices/lab_pin.sym} 1100 -310 0 1 {name=l45 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 1100 -250 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/capa.sym} 1300 -280 0 0 {name=C_wire_div
+m=1
+value=100f}
+C {devices/lab_pin.sym} 1300 -310 0 1 {name=l47 sig_type=std_logic lab=div}
+C {devices/lab_pin.sym} 1300 -250 0 1 {name=l48 sig_type=std_logic lab=vdd}

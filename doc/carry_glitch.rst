@@ -1,6 +1,12 @@
 Glitch at the 511 to 512 carry
 ==============================
 
+This note analyses the carry of the circuit before the carry repair, whose out switches sat below their
+cascodes. The repair put the out and dump switches above the cascodes, and an out cascode no longer forms its
+channel from out when it turns on. The settle bench now prints the glitch of both carries as rise_glitch_pc
+and fall_glitch_pc, and the datasheet gives their figures. The runs below were not repeated on the repaired
+circuit.
+
 At the carry from 511 to 512, source 7 leaves the divider for its out cascode, and the six divider branches
 that carried 63 units of it to the output move to dump. The exchange is meant to be even, but the load current
 first falls by up to 460 LSB (720 uA) at 0.4 ns after the clock edge. It is still 285 LSB low at 1 ns and

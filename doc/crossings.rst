@@ -39,10 +39,9 @@ prints the figures with the CPU seconds of each run (signoff and ngspice togethe
 Results
 -------
 
-The figures below come from `make crossings JOBS=3` run on 2026-12-20 on the drawn core's extraction, with
-the rest of the DAC from its schematic. The settle runs were repeated the same day with `make` on their four
-logs, after the settle deck moved to Gear integration (see the design failures). A first run on the schematic
-core, earlier that day, met every limit too. Every figure meets its row's limit at every crossing.
+The figures below come from `make crossings JOBS=3` run on 2026-12-21 on the drawn core's extraction, with
+the rest of the DAC, the repaired switch matrix included, from its schematic. Every figure meets its row's
+limit at every crossing, the rows of our own included.
 
 .. list-table:: Compliance, code 1023, out from 0.2 to 0.8 V
    :header-rows: 1
@@ -52,21 +51,21 @@ core, earlier that day, met every limit too. Every figure meets its row's limit 
      - Smallest main-device Vsd (mV)
      - CPU (s)
    * - tt
-     - 0.0040
-     - 273
-     - 73
-   * - ff_hot_low_supply
-     - 0.0122
-     - 229
-     - 34
-   * - ss_cold_low_rc
-     - 0.0253
-     - 137
-     - 34
-   * - ff_hot_high_rc
      - 0.0029
-     - 387
+     - 273
+     - 96
+   * - ff_hot_low_supply
+     - 0.0124
+     - 229
      - 31
+   * - ss_cold_low_rc
+     - 0.0110
+     - 137
+     - 38
+   * - ff_hot_high_rc
+     - 0.0030
+     - 387
+     - 35
 
 .. list-table:: Linearity, all 1024 codes, no mismatch
    :header-rows: 1
@@ -74,6 +73,7 @@ core, earlier that day, met every limit too. Every figure meets its row's limit 
    * - Corner
      - Smallest step (LSB), at least 0.01
      - Largest \|DNL\| (LSB), at most 0.8
+     - Largest carry \|DNL\| (LSB), at most 0.1
      - Full-scale error (%), within 4
      - Reference pin current (uA)
      - Main-device Vsd at code 1023 (mV)
@@ -81,88 +81,98 @@ core, earlier that day, met every limit too. Every figure meets its row's limit 
    * - tt
      - 0.9965
      - 0.0035
-     - +0.049
+     - 0.0028
+     - +0.048
      - 10.007
      - 273
-     - 56
+     - 62
    * - ff_hot_low_supply
-     - 0.9948
-     - 0.0053
-     - +0.115
+     - 0.9885
+     - 0.0115
+     - 0.0043
+     - -0.024
      - 10.007
      - 230
-     - 43
+     - 52
    * - ss_cold_low_rc
-     - 0.9976
-     - 0.0024
-     - +0.378
+     - 0.9945
+     - 0.0055
+     - 0.0055
+     - +0.374
      - 10.004
      - 137
-     - 49
+     - 63
    * - ff_hot_high_rc
-     - 0.9958
-     - 0.0042
-     - +0.033
+     - 0.9875
+     - 0.0126
+     - 0.0014
+     - -0.009
      - 10.010
      - 387
-     - 42
+     - 54
 
 .. list-table:: Settle, through the register
    :header-rows: 1
 
    * - Corner
      - 511 to 512 (ns), at most 25
-     - Rise (LSB)
-     - 512 to 511 (ns)
-     - Drop tail (LSB)
-     - Glitch (pC)
+     - 512 to 511 (ns), at most 25
+     - Carry margin (LSB), at least 0.1
+     - Rise, fall (LSB)
+     - Glitch, rise and fall (pC)
+     - 0 to 1023 (ns)
      - CPU (s)
    * - tt
-     - 10.8
-     - 0.99
-     - 52.9
-     - 0.25
-     - 0.91
-     - 211
+     - 14.3
+     - 17.7
+     - 0.48
+     - 1.06, 0.96
+     - 0.03, 0.45
+     - 538
+     - 257
    * - ff_hot_low_supply
-     - 13.7
-     - 0.97
-     - 53.8
-     - 0.33
-     - 1.86
-     - 191
+     - 12.8
+     - 22.3
+     - 0.38
+     - 0.76, 1.22
+     - 1.08, 0.65
+     - 645
+     - 241
    * - ss_cold_low_rc
-     - 11.8
-     - 0.88
-     - 39.3
-     - 0.98
-     - 0.63
-     - 213
+     - 19.8
+     - 18.9
+     - 0.39
+     - 0.93, 0.78
+     - 0.38, 0.39
+     - 823
+     - 269
    * - ff_hot_high_rc
-     - 13.2
-     - 0.99
-     - 56.5
-     - 0.19
-     - 1.21
-     - 206
+     - 12.2
+     - 18.6
+     - 0.48
+     - 1.12, 0.97
+     - 0.29, 0.55
+     - 253
+     - 237
 
 Convergence and run time
 ------------------------
 
-No DC sweep needed gmin or source stepping at any point. Each settle run needs dynamic gmin stepping once,
-for its initial operating point, at tt as at every crossing. No crossing run took noticeably longer than its
-tt run. The compliance run at tt took twice the CPU time of the other three compliance runs, and the cause
-was not looked into.
+The linearity sweep at ss_cold_low_rc needed dynamic gmin stepping at 8 of its 1024 points, and the settle runs
+at ff_hot_low_supply and ff_hot_high_rc needed it once each, for their initial operating point. No other run
+needed it. No crossing run took noticeably longer than its tt run. The compliance run at tt took three times
+the CPU time of the other three compliance runs, as in the earlier crossings run, and the cause was not looked
+into.
 
 Notes
 -----
 
-At ff_hot_low_supply the first settle run on the extracted core, still with trapezoidal integration, read
-24.6 ns. That figure came from the integration ringing between widely spaced points after the carry, not
-from the circuit, and the Gear run reads 13.7 ns. It is the crossing with the least settling margin, 11.3 ns.
+ff_hot_low_supply is the crossing with the least settling margin, 2.7 ns on 512 to 511. At 1.62 V and 125 C
+the lower switches' weak pull-up is weakest, so they open last and n of the source that joins the divider
+carries the idle cascode longest. The same crossing reads the rise as 0.76 LSB and the fall as 1.22 LSB,
+because the held 511 and 512 still drift 1 us after their edges: the idle cascodes left a few tens of mV short
+of n recharge through their keepers over microseconds. Both steps stay above the bench's 0.5 LSB floor, so
+the settling times count, and the carry margin is 0.38 LSB.
 
-At ss_cold_low_rc the rise from 511 to 512 reads 0.88 LSB, because the 1/t tail of the out cascodes left by
-the 1023 to 511 step still moves the held 511 by 0.98 LSB between 1 us and 3 us after it. The rise is still
-above the bench's 0.5 LSB floor, so the settling time counts. The glitch at the carry is largest at
-ff_hot_low_supply (1.86 pC, twice that at tt). Where it comes from is described in the note on the glitch at
-the 511 to 512 carry. No row of the specification holds either figure.
+The large step from 0 to 1023 takes 250 to 820 ns to come within 1 LSB, set by the same recharge, which also
+holds vbc 13 to 26 mV low at first. No row holds it.

@@ -391,8 +391,8 @@ code f the target output current is
     I(out) = sum of output_current_i for i < k  +  divider_current_k * S(f)  -  k * output_conductance * V(out)
 
 where S(f) is the sum of the branch currents whose bits are set in f over the sum of all seven. The output
-reaches that target as a first-order lag with settling_time_constant, and dump takes the rest of the 16
-sources' current.
+reaches that target as a first-order lag, with rise_time_constant while the target is above the output and
+fall_time_constant otherwise, and dump takes the rest of the 16 sources' current.
 
 .. list-table::
    :header-rows: 1
@@ -420,25 +420,35 @@ sources' current.
    * - output_conductance
      - S
      - each source at out
-     - 7.2 nS
-   * - settling_time_constant
+     - 5.4 nS
+   * - rise_time_constant, fall_time_constant
      - s
-     - time to 1 - 1/e of a code 0 to 1023 step, from the drivers' inputs
-     - 8.2 ns
+     - time to 1 - 1/e of a code 0 to 1023 step and of the step back to 0, from the drivers' inputs
+     - 0.19, 0.36 ns
 
 The model bench (benches/model.py) makes the block runs at the corner and seed of the run, through exactly the
 netlist of the transistor sweep, so that every device gets the same mismatch draw. It drives the switch
 drivers' inputs through a sequence of states: every source at dump, each source alone at out, each source on
 the divider with its branches at dump and then at out, each branch alone, and code 1023 at two out voltages
 for the conductance. Every current at out is taken against a state with the same switches off, so that the off
-switches' leakage cancels (65 nA at code 0 at ff_hot without mismatch, same `signoff sim` runs), as it does
-between the transistor sweep's codes. A transient from code 0 to 1023 gives the time constant. The bench then
-sweeps the compiled model through all 1024 codes into the same load, sweeps the transistors, and prints
-model.dnl_agreement_lsb, the difference of their largest \|DNL\|. It also prints the block runs' code-1023
-current against the transistor sweep's, which differed by at most 0.1 pA in the 28 runs of the release and
-schematic runs, so the draws matched. The model leaves out the register, the 1/t tail and the carry glitch,
-the INL bow above, and the leakage offset at code 0 (0.04 LSB at ff_hot). Its currents hold for the reference
-current of its block runs.
+switches' leakage cancels, as it does between the transistor sweep's codes. That leakage is larger since the
+repair, because an idle low-Vt out switch now holds n's voltage off out: 1.9 uA at code 0 at ff_hot without
+mismatch, 0.003 uA at tt (linearity bench in `signoff sim`, 2026-12-21). A transient from code 0 to 1023 and
+back gives the two time constants. The bench then sweeps the compiled model through all 1024 codes into the
+same load, sweeps the transistors, and prints model.dnl_agreement_lsb, the difference of their largest
+\|DNL\|. It also prints the block runs' code-1023 current against the transistor sweep's, which differed by at
+most DRAW_CHECK pA in the release run, so the draws matched.
+
+Last, the bench steps the drivers' inputs from 511 to 512 and back, on the transistors and on the model, and
+prints each carry's time to within 1 LSB for both. At tt without mismatch the transistors took 14.2 ns
+and 17.1 ns, and the model, whose lag starts within 1 LSB of a 1 LSB step, 0 ns (model bench in
+`signoff sim`, 2026-12-21). The model leaves out what happens inside those nanoseconds: the carry glitch
+(an excursion of tens of LSB past the new code, in the step's direction, that decays in 15 to 20 ns), the
+large steps' slow tail while vbc recovers (the model's time constants are the first swing's, under a
+nanosecond), the register, the INL bow above and the leakage offset at code 0. A loop simulated with the model
+sees each code at once. Because both carries stay on the new code's side of the midpoint from 25 ns on, a loop
+that samples 25 ns or more after its clock edge sees the same code with the model as with the transistors.
+Its currents hold for the reference current of its block runs.
 
 Rows not met
 ------------

@@ -238,7 +238,9 @@ column gives what was built, which departs from the plan for R23 (see the design
    * - R28
      - The ramp integrates with the trapezoidal rule, which rang by 1.5 LSB in the settle deck.
      - Minor
-     - The ramp integrates with Gear.
+     - The ramp stays trapezoidal, because Gear took 25 CPU-minutes at tt against 19. A copy at a fifth of
+       the step moved no landing by more than 0.003 LSB at tt and ss_cold, and a Gear copy none by more
+       than 0.002 LSB at tt (hand runs of `signoff sim`, 2026-12-21).
      - ramp_rises, ramp_lands
    * - R29
      - CI fails under Debian's own python3, where pip is refused as externally managed.

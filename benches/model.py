@@ -181,6 +181,10 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
+    # The step and the carries run in the runs without mismatch and on each corner's first seed only. Their
+    # figures are printed, not held, and the other seeds' rows are DC, which saves 40 s of CPU a run.
+    transients = not args.static and os.environ.get("SIGNOFF_SEED", "") in ("", "1")
+
     try:
         if not OSDI.is_file():
             raise DataError(f"{OSDI} is missing: run make model")
@@ -191,7 +195,7 @@ def main(argv=None):
 
         # a DC sweep does not depend on the time constants, so the many-seed run leaves the steps out
         rise = fall = DEFAULT_TIME_CONSTANT
-        if not args.static:
+        if transients:
             simulate(folder, "step", step_deck())
             rise, fall = model.time_constants(folder / "step.dat", STEP_UP_AT, STEP_DOWN_AT, STEP_STOP)
         card = model.model_card("rakmono_model", values, rise, fall)
@@ -207,6 +211,7 @@ def main(argv=None):
             _, current, references = read_sweep(folder / "transistor.dat", 3, 0, linearity.CODES - 1)
             measured = linearity.measure(current, references)
 
+        if transients:
             # carries, each within 1 LSB of the transistor sweep's endpoint LSB
             simulate(folder, "carry", carry_deck())
             transistor_carry = model.carry_settle_times(folder / "carry.dat", measured["lsb"])
@@ -219,7 +224,7 @@ def main(argv=None):
     for name, value in values.items():
         print(f"parameter {name} = {value:.6e}")
     print("from the Verilog-A model, with parameters from this run's block runs:")
-    if not args.static:
+    if transients:
         figure("rise_time_constant_ns", rise * 1e9)
         figure("fall_time_constant_ns", fall * 1e9)
     figure("max_dnl_lsb", modelled["max_dnl_lsb"])
@@ -235,6 +240,8 @@ def main(argv=None):
     figure("draw_check_na", abs(fullscale_state - current[-1]) * 1e9)
     print("from the model against the transistor sweep:")
     figure("dnl_agreement_lsb", abs(modelled["max_dnl_lsb"] - measured["max_dnl_lsb"]))
+    if not transients:
+        return 0
 
     print(f"carries {CARRY - 1} to {CARRY} (rise) and back (fall) at the drivers' inputs, the transistors' and the"
           f" model's drain current, from the input edge to within 1 LSB of the transistor sweep's endpoint LSB"

@@ -528,6 +528,18 @@ def test_bench_static_leaves_transients_out(bench, capsys):
     assert "rise_time_constant=5.0000e-09" in bench.written["model"]
 
 
+@pytest.mark.parametrize("seed, transients", [("", True), ("1", True), ("2", False), ("4", False)])
+def test_bench_runs_transients_on_the_first_seed(bench, capsys, monkeypatch, seed, transients):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert bench.main([]) == 0
+    out = capsys.readouterr().out
+    steps = ["step", "carry", "model_carry"]
+    assert all((name in bench.written) == transients for name in steps)
+    assert "transistor" in bench.written and "dnl_agreement_lsb = " in out
+    assert ("rise_time_constant_ns = " in out) == transients
+    assert ("transistor_fall_settle_ns = " in out) == transients
+
+
 def test_bench_fails_on_a_failed_step(bench, capsys, monkeypatch):
     simulate = bench.simulate
 

@@ -49,13 +49,25 @@ Ports
 Normal operation
 ----------------
 
-The code on code[9:0] is decoded and registered on the rising edge of clk, and the output reaches the new
-current within 1 LSB about 11 ns after that edge at tt (13 ns at worst over the corners, settle bench of the
-release run). rst_n low clears the register to code 0 at once, with no clock. The output current is 1.5625 uA
-a code for a 10 uA reference, so it scales with the current sunk from iref (159.84375 times it at code 1023).
-out must stay between 0.2 and 0.8 V. The current that is not at out flows from dump, which is tied to vss. The
-10 uA reference and the load's 2 pF set the specified conditions, and the supply is 1.62 to 1.98 V from -40 to
-125 C.
+The code on code[9:0] is decoded and registered on the rising edge of clk. A carry from one segment to the
+next is the slowest single step. At tt the output is within 1 LSB of the new current @settle:tt@ ns after the
+edge going up (511 to 512) and @fall_settle:tt@ ns going down (512 to 511), and at worst @settle:worst@ ns and
+@fall_settle:worst@ ns over the corners. From 25 ns after either carry's edge until the next edge, the output
+stays on the new code's side of the midpoint between the old and new currents, by at least @carry_margin:worst@
+LSB, so a loop that samples 25 ns or more after its clock edge never sees a step backward. Each carry carries a
+glitch in its own direction: the net charge of the output's error over the first 25 ns is @glitch_rise:tt@ pC
+going up and @glitch_fall:tt@ pC going down at tt, and at most @glitch:worst@ pC over the corners, against a goal
+of 0.3 pC (settle bench of the release run).
+
+A large step settles more slowly. 0 to 1023 comes within 1 LSB in @large_up:tt@ ns at tt and @large_up:worst@ ns
+at worst, and 1023 to 511 in @large_down:tt@ ns and @large_down:worst@ ns. The idle cascodes that a large step
+leaves a few tens of mV short of their source's n recharge through their keepers over microseconds, and hold
+vbc low until then (by @vbc_up:worst@ mV at worst after 0 to 1023). rst_n low clears the register to code 0 at
+once, with no clock. The output current is 1.5625 uA a code for a 10 uA reference, so it scales with the current
+sunk from iref (159.84375 times it at code 1023). out must stay between 0.2 and 0.8 V. The current that is not
+at out flows from dump, which is tied to vss. The 10 uA reference and the load's 2 pF set the specified
+conditions, and the supply is 1.62 to 1.98 V from -40 to 125 C. At 125 C the idle out switches leak into out:
+code 0 gives @zero_ff@ uA at ff_hot (@zero_ff_lsb@ LSB) and @zero_tt@ uA at tt.
 
 To place the DAC in an xschem schematic, use xschem/rakmono.sym, whose pins netlist in the order of
 `.subckt rakmono` (the build checks this with `make symbol`), and include spice/rakmono.spice after
@@ -75,7 +87,7 @@ source k arrives whole, so the step is one unit of source k.
 Each source's drain, n, has three paths, and each passes the same devices below its cascode level: a regular
 pfet switch (W 24 um, L 0.15 um) and then 64 copies of the divider unit cell on vbc. On the divider path the
 64 cells are the divider itself. On the out and dump paths they are the path's own cascode, and above it sits
-a low-Vt switch (16 cells of W 2 um, L 0.35 um) to out or to dump, in an n-well tied to its own source. So n
+a low-Vt switch (24 cells of W 2 um, L 0.5 um) to out or to dump, in an n-well tied to its own source. So n
 sits at the same voltage whichever path is on, within 0.003 LSB of carry shift (carry_dnl, below), and the
 main device's output conductance cannot move a carry. No cascode is ever cut off. When a path goes idle, its
 low-Vt switch opens first, the cascode charges to n through the lower switch and sits in triode with its
@@ -105,151 +117,111 @@ Performance
 
 Conditions: tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C with high R and C, ff_hot 1.98 V and 125 C with low
 R and C. Mismatch takes 10 fixed seeds at each corner (4 for the model's rows). The load is a W 400 um,
-L 0.3 um diode-connected nfet_01v8 with 2 pF. Each corner has two columns, the core from its schematic (sch.)
-and from its extraction (ext.). The extraction lists the core's devices in another order than the
-schematic, so a seed draws differently in each, and the columns compare spreads, not parts. The extracted
-column comes from the release run, the schematic column from the schematic runs, except where a row says
-otherwise.
+L 0.3 um diode-connected nfet_01v8 with 2 pF, and the output current is its drain current. Every figure is
+from the release run, on the core's extraction, except where a row says otherwise. The schematic runs that
+the previous release set beside these columns were not repeated on the repaired switch matrix.
 
 .. list-table::
    :header-rows: 1
    :stub-columns: 1
 
    * - Figure (limit)
-     - tt sch.
-     - tt ext.
-     - ss_cold sch.
-     - ss_cold ext.
-     - ff_hot sch.
-     - ff_hot ext.
+     - tt
+     - ss_cold
+     - ff_hot
    * - Smallest step, worst of 10 seeds (at least 0.01 LSB)
-     - 0.778
-     - 0.704
-     - 0.750
-     - 0.665
-     - 0.808
-     - 0.745
+     - @monotonic:tt@
+     - @monotonic:ss_cold@
+     - @monotonic:ff_hot@
    * - Largest \|DNL\|, worst of 10 seeds (at most 0.8 LSB, stretch 0.5)
-     - 0.356
-     - 0.296
-     - 0.404
-     - 0.335
-     - 0.306
-     - 0.255
-   * - Largest carry-step \|DNL\|, worst of 10 seeds (LSB, no row)
-     - 0.041
-     - 0.030
-     - 0.056
-     - 0.047
-     - 0.034
-     - 0.024
+     - @dnl:tt@
+     - @dnl:ss_cold@
+     - @dnl:ff_hot@
+   * - Largest carry-step \|DNL\| without mismatch (at most 0.1 LSB, own row)
+     - @carry_dnl:tt@
+     - @carry_dnl:ss_cold@
+     - @carry_dnl:ff_hot@
    * - Endpoint INL, worst of 10 seeds (LSB, no row)
-     - 0.89
-     - 0.88
-     - 1.03
-     - 1.00
-     - 0.73
-     - 0.75
-   * - Largest \|DNL\| and endpoint INL without mismatch (LSB), the model bench's transistor sweep in `signoff sim`, 2026-12-21
-     - 0.0035, 0.054
-     - 0.0035, 0.054
-     - 0.0031, 0.039
-     - 0.0026, 0.040
-     - 0.0038, 0.060
-     - 0.0038, 0.060
+     - @inl:tt@
+     - @inl:ss_cold@
+     - @inl:ff_hot@
    * - Full-scale error, range over 10 seeds (within 4 %)
-     - -1.89 to +0.83
-     - -1.70 to +2.32
-     - -1.95 to +1.20
-     - -1.73 to +2.84
-     - -1.59 to +0.65
-     - -1.38 to +1.93
+     - @fullscale:tt@
+     - @fullscale:ss_cold@
+     - @fullscale:ff_hot@
    * - Smallest main-device Vsd at code 1023, over 10 seeds (at least 120 mV, own row)
-     - 271
-     - 270
-     - 151
-     - 151
-     - 293
-     - 292
+     - @main_vsd:tt@
+     - @main_vsd:ss_cold@
+     - @main_vsd:ff_hot@
    * - Code-1023 change for out from 0.2 to 0.8 V (at most 1 %), and the least main-device Vsd over it
-     -
-     -
-     - 0.0170 %, 153 mV
-     - 0.0170 %, 153 mV
-     -
-     -
-   * - 511 to 512 settling from the clock edge (at most 25 ns)
-     - 9.7
-     - 10.8
-     - 13.6
-     - 12.8
-     - 12.1
-     - 13.0
-   * - 512 to 511 settling (ns, no row)
-     - 54.6
-     - 52.9
-     - 42.4
-     - 41.8
-     - 57.2
-     - 55.5
+     - @compliance:tt@
+     - @compliance:ss_cold@
+     - @compliance:ff_hot@
+   * - 511 to 512 within 1 LSB of the clock edge (at most 25 ns)
+     - @settle:tt@
+     - @settle:ss_cold@
+     - @settle:ff_hot@
+   * - 512 to 511 within 1 LSB (at most 25 ns, own row)
+     - @fall_settle:tt@
+     - @fall_settle:ss_cold@
+     - @fall_settle:ff_hot@
+   * - Carry margin, both carries, from 25 ns to the next edge (at least 0.1 LSB, own row)
+     - @carry_margin:tt@
+     - @carry_margin:ss_cold@
+     - @carry_margin:ff_hot@
+   * - Glitch charge over 25 ns, 511 to 512 and 512 to 511 (pC, goal 0.3, no row)
+     - @glitch:tt@
+     - @glitch:ss_cold@
+     - @glitch:ff_hot@
+   * - Largest excursion past the old code, rise and fall (LSB, no row)
+     - @backward:tt@
+     - @backward:ss_cold@
+     - @backward:ff_hot@
+   * - 0 to 1023 and 1023 to 511 within 1 LSB (ns, no row)
+     - @large:tt@
+     - @large:ss_cold@
+     - @large:ff_hot@
+   * - vbc's largest excursion after 511 to 512, 512 to 511 and 0 to 1023 (mV, no row)
+     - @vbc:tt@
+     - @vbc:ss_cold@
+     - @vbc:ff_hot@
    * - Ramp 480 to 543 at 20 MHz, smallest landed step (at least 0.01 LSB)
-     - 0.913
-     - 0.910
-     - 0.560
-     - 0.559
-     - 0.925
-     - 0.938
+     - @ramp_rises:tt@
+     - @ramp_rises:ss_cold@
+     - @ramp_rises:ff_hot@
    * - Ramp, largest landed error (at most 1 LSB)
-     - 0.065
-     - 0.069
-     - 0.288
-     - 0.281
-     - 0.051
-     - 0.048
+     - @ramp_lands:tt@
+     - @ramp_lands:ss_cold@
+     - @ramp_lands:ff_hot@
    * - Overhead supply current with the ramp running (at most 150 uA at tt)
-     - 30.8
-     - 30.8
-     - 27.6
-     - 27.6
-     - 37.8
-     - 37.8
+     - @overhead:tt@
+     - @overhead:ss_cold@
+     - @overhead:ff_hot@
    * - Model against transistors, largest \|DNL\|, worst of 4 seeds (within 0.1 LSB)
-     - 0.0093
-     - 0.0091
-     - 0.0047
-     - 0.0041
-     - 0.0125
-     - 0.0123
+     - @model_agreement:tt@
+     - @model_agreement:ss_cold@
+     - @model_agreement:ff_hot@
    * - Model's endpoint INL, worst of 4 seeds (at most 1 LSB, stretch)
-     - 0.91
-     - 0.43
-     - 1.05
-     - 0.48
-     - 0.76
-     - 0.36
+     - @model_inl:tt@
+     - @model_inl:ss_cold@
+     - @model_inl:ff_hot@
    * - Divider DNL that the core sets, worst of 10 seeds (at most 0.8 LSB, core)
-     - 0.347
-     - 0.339
-     - 0.393
-     - 0.384
-     - 0.299
-     - 0.293
+     - @divider:tt@
+     - @divider:ss_cold@
+     - @divider:ff_hot@
 
-The model's endpoint INL on the schematic core reached 1.05 LSB at ss_cold on seed 2, past the stretch goal.
-It is the same seed's transistor INL (1.03 LSB) read by the model, and the stretch row gates nothing. The
-many-seed run below gives its share. The reference pin current read 10.004 to 10.010 uA in every run. The
-model's own row at tt without mismatch, which the model's planted fault aims at, read 0.0088 LSB against
-0.8.
+@PERF_NOTES@
 
 .. image:: linearity_tt.png
 
-DNL and INL at tt on the extracted core, without mismatch (`make crossings`, 2026-12-20) and for mismatch
-seed 1 of the sign-off run of 2026-12-21, drawn by doc/plots.py. The circuit has not changed since.
+DNL and INL at tt on the extracted core, without mismatch and for mismatch seed 1, from the release run,
+drawn by doc/plots.py.
 
 .. image:: settle_tt.png
 
-Output error after the clock edge that registers code 512 after 511, at tt on the extracted core (settle bench
-of the same sign-off run, drawn by doc/plots.py).
+Output error after the clock edges that register 512 after 511 and 511 after 512, at tt on the extracted core
+(settle bench of the release run, drawn by doc/plots.py). The dotted line is the midpoint between the two
+codes, which the output must not cross back over after 25 ns.
 
 Linearity over many seeds, from the model
 -----------------------------------------
@@ -353,30 +325,35 @@ Crossings of the ranges
 -----------------------
 
 The compliance, linearity and settle benches also ran without mismatch at ff with 1.62 V and 125 C, at ss with
-1.62 V, -40 C and low R and C, and at ff with 1.98 V, 125 C and high R and C (`make crossings`, 2026-12-20,
-extracted core). Every figure met its row, and the least margin was settling at ff and 1.62 V, 13.7 ns. The
+1.62 V, -40 C and low R and C, and at ff with 1.98 V, 125 C and high R and C (`make crossings`, 2026-12-21,
+extracted core, repaired matrix). Every figure met its row, the rows of our own included. The least margin
+was 512 to 511 at ff and 1.62 V, 22.3 ns against 25, where the lower switches' weak pull-up is weakest. The
 crossings note has the tables.
 
-Tail after a downward step, and the carry glitch
-------------------------------------------------
+Carries and large steps
+-----------------------
 
-An out cascode whose switch opens discharges its own source node into out through its subthreshold current,
-which decays as 1/t. After 1023 to 511 the output moved by a further 0.25 LSB at tt, 0.78 LSB at
-ss_cold and 0.22 LSB at ff_hot between 1 us and 3 us after the step (drop_tail_lsb, release run). The
-downward carry, 512 to 511, settles in 42 to 56 ns for the same reason. No row of the specification holds
-either.
+Within 25 ns of a carry the output does swing past the old code. At 511 to 512 the load current first dips by
+up to @backward_rise:worst@ LSB for about 2 ns, while the steering pairs join out to dump through their
+branch nodes and the drivers make before they break, and at 512 to 511 it first rises by up to
+@backward_fall:worst@ LSB above the old code. Both are over within about 4 ns. What follows is in the
+step's own direction: after 511 to 512, the out cascode that turns on gives up a third of its channel charge,
+most of it toward out, and after 512 to 511, the cascode that goes idle charges from n, which takes current
+from the divider until its lower switch opens about 10 ns after the edge. The plot above shows both.
 
-At the 511 to 512 carry the load current first dips by several hundred LSB for about 2 ns. The net charge of
-its error over the first 25 ns is 0.91 pC at tt, 0.64 pC at ss_cold and 1.19 pC at
-ff_hot (glitch_pc, release run), and 1.86 pC at the crossing of ff with 1.62 V (`make crossings`). About 0.7 pC of it comes from
-source 7's out cascode forming its channel, and 0.37 pC from the steering pairs, which join out to dump through
-their branch nodes for about 2 ns while the drivers make before they break (the carry glitch note). Keeping
-the idle out cascodes alive would remove the tail and the cascode's share, and is left for later work.
+The idle cascodes end a few tens of mV short of n, because they charge while n itself is pulled down, and
+their keepers make up the difference over microseconds. The charge that vbc sees therefore does not cancel
+exactly between the cascode that goes idle and the one that turns on: vbc moves by @vbc_rise:worst@ mV at a
+carry and by up to @vbc_up:worst@ mV at 0 to 1023, and recovers as the keepers finish. At ss_cold, where the
+main devices have the least Vsd, that moves the output by a few tenths of an LSB for about a microsecond
+after a large step. It shows as the ramp's landing error (@ramp_lands:ss_cold@ LSB at ss_cold, which the
+ramp bench measures 1 us after a step from 0 to 479), and as the large steps' settling above. The model
+leaves it out.
 
 Supply current and area
 -----------------------
 
-The overhead current, everything from vdd except the 1.6 mA that goes to out or dump, is 30.8 uA at tt
+The overhead current, everything from vdd except the 1.6 mA that goes to out or dump, is @overhead:tt@ uA at tt
 with the ramp running, against 150 uA (ramp bench, release run). The drawn core takes 46,827 um2. The other
 blocks are not drawn.
 
@@ -432,12 +409,14 @@ drivers' inputs through a sequence of states: every source at dump, each source 
 the divider with its branches at dump and then at out, each branch alone, and code 1023 at two out voltages
 for the conductance. Every current at out is taken against a state with the same switches off, so that the off
 switches' leakage cancels, as it does between the transistor sweep's codes. That leakage is larger since the
-repair, because an idle low-Vt out switch now holds n's voltage off out: 1.9 uA at code 0 at ff_hot without
-mismatch, 0.003 uA at tt (linearity bench in `signoff sim`, 2026-12-21). A transient from code 0 to 1023 and
+repair, because an idle low-Vt out switch now holds n's voltage off out (@zero_ff@ uA at code 0 at ff_hot
+without mismatch, release run), and it moves with V(out), which the model does not describe. The block runs
+read it into the branch currents, so the model's largest \|DNL\| at ff_hot stands further from the
+transistors' than at the other corners (@model_agreement:ff_hot@ LSB at worst against 0.1). A transient from code 0 to 1023 and
 back gives the two time constants. The bench then sweeps the compiled model through all 1024 codes into the
 same load, sweeps the transistors, and prints model.dnl_agreement_lsb, the difference of their largest
 \|DNL\|. It also prints the block runs' code-1023 current against the transistor sweep's, which differed by at
-most DRAW_CHECK pA in the release run, so the draws matched.
+most @draw_check@ pA in the release run, so the draws matched.
 
 Last, the bench steps the drivers' inputs from 511 to 512 and back, on the transistors and on the model, and
 prints each carry's time to within 1 LSB for both. At tt without mismatch the transistors took 14.2 ns
@@ -453,9 +432,11 @@ Its currents hold for the reference current of its block runs.
 Rows not met
 ------------
 
-Every binding row of the specification is met at every corner on the extracted core, and signoff/pending is
-empty. The stretch goal on the model's endpoint INL, which gates nothing, is met in the release run but not
-for every part. The model's endpoint INL stays within 1 LSB for 98.3 % of seeds at tt and 97.0 % at ss_cold
-(`make seeds`), and reached 1.05 LSB on one seed of the schematic runs. The switches, cascodes, steering
+Every binding row of the specification and every row of our own is met at every corner on the extracted
+core, and signoff/pending is empty. The stretch goal on the model's endpoint INL, which gates nothing, is met
+in the release run but not for every part (see the many-seed run above). The switches, cascodes, steering
 pairs, drivers and reference mirror are not drawn, and signoff therefore labels the DAC's rows as met on the
-schematic.
+schematic. One planted slip is not caught by any row: an out switch's n-well tied to out instead of to its
+source (tests/faults/out_switch_well_on_out.patch). It leaks every idle source into out, which bends INL by
+0.56 LSB at tt and 1.19 LSB at ss_cold and puts 3 to 10 uA on code 0 (linearity bench without mismatch on a patched copy, `signoff
+sim`, 2026-12-21), and no row holds either figure. It is kept as a listed miss.

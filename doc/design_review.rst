@@ -229,7 +229,7 @@ column gives what was built, which departs from the plan for R23 (see the design
      - Serious
      - Each out and dump switch's well is tied to its own source, the cascode's drain.
      - No row. The slip, planted as tests/faults/out_switch_well_on_out.patch, is a listed miss: it bends
-       INL by 0.5 to 1.2 LSB and puts 3 to 10 uA on code 0, and no row holds either
+       INL by up to 1.2 LSB and puts 3 to 10 uA on code 0, and no row holds either
    * - R27
      - The settle bench read the current into out, which includes the 2 pF's current.
      - Minor

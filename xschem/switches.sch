@@ -81,9 +81,9 @@ T {out cascode, 64 divider unit cells,
 the same device the divider presents} 360 -680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -520 0 0 {name=MSO[15:0]
 W=2
-L=0.35
+L=0.5
 nf=1
-mult=16
+mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -97,10 +97,11 @@ C {devices/lab_pin.sym} 280 -520 0 0 {name=l13 sig_type=std_logic lab=gout[15:0]
 C {devices/lab_pin.sym} 320 -550 0 1 {name=l14 sig_type=std_logic lab=a[15:0]}
 C {devices/lab_pin.sym} 320 -520 0 1 {name=l15 sig_type=std_logic lab=a[15:0]}
 C {devices/lab_pin.sym} 320 -490 0 1 {name=l16 sig_type=std_logic lab=out}
-T {out switch above the cascode, low-Vt W 2 L 0.35 m 16, well on a:
-68 mV at 100 uA, ss_cold, out at 0.8 V. An idle cascode
-sits at n in triode with its channel formed and a floats
-up to n, so a well on out would leak it into out} 360 -560 0 0 0.25 0.25 {}
+T {out switch above the cascode, low-Vt W 2 L 0.5 m 24, well on a:
+79 mV at 100 uA, ss_cold, out at 0.8 V. L 0.5 rather than
+0.35 leaks a ninth as much when off at ff_hot (38 nA).
+An idle cascode sits at n in triode with its channel formed
+and a floats up to n, so a well on out would leak it into out} 360 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -760 0 0 {name=MKO[15:0]
 W=0.42
 L=10
@@ -177,9 +178,9 @@ C {devices/lab_pin.sym} 1120 -640 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -610 0 1 {name=l32 sig_type=std_logic lab=d[15:0]}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -520 0 0 {name=MSX[15:0]
 W=2
-L=0.35
+L=0.5
 nf=1
-mult=16
+mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

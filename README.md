@@ -7,7 +7,8 @@ DAC is monotonic by construction rather than by matching. Sixteen PMOS cascode u
 top four bits. For segment code k, sources below k go to the output, source k feeds a 6-bit binary current
 divider, and the rest go to a dump node. At a carry the divider's share of source k leaves the output while
 source k arrives whole, so the step is one 64th of that source and cannot reverse, whatever the unit sources'
-mismatch.
+mismatch. The out and dump switches sit above their cascodes, and no cascode is ever cut off, so the downward
+carry settles as fast as the upward one and never swings back across the midpoint after 25 ns.
 
 ```
             iref (10 uA sink)
@@ -19,8 +20,9 @@ mismatch.
         +--------------+ sel_out/div/dump[15:0] +---------v--------------------+
         |    logic     |----------------------->| drivers                      |
         | decoder, then|  bit_p[5:0], bit_n[5:0]| 16 x main source -> n_i ->   |
-        | 54-bit reg   |----------------------->|  switch to: out cascode,     |
-        +--------------+                        |  divider input, dump cascode |
+        | 54-bit reg   |----------------------->|  switch, then divider input, |
+        +--------------+                        |  or switch, cascode and      |
+                                                |  low-Vt switch to out / dump |
                                                 | divider: 64 units, 7 branch  |
                                                 |  steering pairs              |
                                                 +----------+-----------+-------+

@@ -155,4 +155,4 @@ source at 1.68 V and its gate at 1.98 V). Code 0 read 1.9 uA, and the release ru
 model_agreement at ff_hot with 0.0988 LSB against 0.1, because the leakage moves with V(out), which the block
 runs read into the branch currents and the model does not describe. The switches are now 24 cells of W 2 um,
 L 0.5 um, which drop 79 mV at 100 uA at ss_cold against 68 mV and leak 38 nA. Settling did not move by more
-than 0.3 ns at any corner (settle bench in `signoff sim` on a copy of each matrix).
+than 0.7 ns at any corner (settle bench in `signoff sim` on a copy of each matrix).

@@ -210,7 +210,11 @@ the previous release set beside these columns were not repeated on the repaired 
      - @divider:ss_cold@
      - @divider:ff_hot@
 
-@PERF_NOTES@
+The compliance sweep runs at ss_cold only, as the specification sets it. The reference pin current read 10.004
+to 10.010 uA in every run. The model's own row at tt without mismatch, which the model's planted fault aims
+at, read @model_dnl_tt@ LSB against 0.8. The glitch and large-step rows have no limit; the glitch's goal of
+0.3 pC is met at tt going up and missed going down, and the datasheet gives the figures so that an integrator
+can judge them.
 
 .. image:: linearity_tt.png
 
@@ -438,5 +442,5 @@ in the release run but not for every part (see the many-seed run above). The swi
 pairs, drivers and reference mirror are not drawn, and signoff therefore labels the DAC's rows as met on the
 schematic. One planted slip is not caught by any row: an out switch's n-well tied to out instead of to its
 source (tests/faults/out_switch_well_on_out.patch). It leaks every idle source into out, which bends INL by
-0.56 LSB at tt and 1.19 LSB at ss_cold and puts 3 to 10 uA on code 0 (linearity bench without mismatch on a patched copy, `signoff
+0.49 LSB at tt and 1.19 LSB at ss_cold and puts 3 to 10 uA on code 0 (linearity bench without mismatch on a patched copy, `signoff
 sim`, 2026-12-21), and no row holds either figure. It is kept as a listed miss.

@@ -87,6 +87,10 @@ and the symbol check, after building the netlists, the logic, the core layout an
 
     make test
 
+Both targets first take numpy and pytest from pip, or from Debian's packages (python3-numpy, python3-pytest)
+where pip is refused because the python3 on PATH is Debian's own, externally managed one (`make
+python-packages`). The datasheet's plots and `make seeds` also need matplotlib, which neither target installs.
+
 `make signoff` runs the whole sign-off of both configurations, `make layout` draws the core and `make
 extracted` writes its extraction for the benches. `make model` compiles the Verilog-A model with OpenVAF, and
 `make symbol` checks xschem/rakmono.sym against `.subckt rakmono` and the datasheet's Ports table. `make flow`

@@ -39,7 +39,7 @@ prints the figures with the CPU seconds of each run (signoff and ngspice togethe
 Results
 -------
 
-The figures below come from `make crossings JOBS=3` run on 2026-12-21 on the drawn core's extraction, with
+The figures below come from `make crossings JOBS=2` run on 2026-12-21 on the drawn core's extraction, with
 the rest of the DAC, the repaired switch matrix included, from its schematic. Every figure meets its row's
 limit at every crossing, the rows of our own included.
 
@@ -51,21 +51,21 @@ limit at every crossing, the rows of our own included.
      - Smallest main-device Vsd (mV)
      - CPU (s)
    * - tt
-     - 0.0029
+     - 0.0026
      - 273
-     - 96
+     - 103
    * - ff_hot_low_supply
-     - 0.0124
+     - 0.0117
      - 229
-     - 31
+     - 37
    * - ss_cold_low_rc
-     - 0.0110
+     - 0.0084
      - 137
-     - 38
+     - 36
    * - ff_hot_high_rc
-     - 0.0030
+     - 0.0026
      - 387
-     - 35
+     - 37
 
 .. list-table:: Linearity, all 1024 codes, no mismatch
    :header-rows: 1
@@ -85,28 +85,28 @@ limit at every crossing, the rows of our own included.
      - +0.048
      - 10.007
      - 273
-     - 62
+     - 53
    * - ff_hot_low_supply
-     - 0.9885
-     - 0.0115
-     - 0.0043
-     - -0.024
+     - 0.9891
+     - 0.0109
+     - 0.0032
+     - +0.058
      - 10.007
-     - 230
-     - 52
+     - 229
+     - 50
    * - ss_cold_low_rc
-     - 0.9945
-     - 0.0055
-     - 0.0055
-     - +0.374
+     - 0.9933
+     - 0.0067
+     - 0.0067
+     - +0.373
      - 10.004
      - 137
-     - 63
+     - 60
    * - ff_hot_high_rc
-     - 0.9875
-     - 0.0126
-     - 0.0014
-     - -0.009
+     - 0.9943
+     - 0.0057
+     - 0.0015
+     - +0.028
      - 10.010
      - 387
      - 54
@@ -124,55 +124,56 @@ limit at every crossing, the rows of our own included.
      - CPU (s)
    * - tt
      - 14.3
-     - 17.7
+     - 17.6
      - 0.48
      - 1.06, 0.96
-     - 0.03, 0.45
-     - 538
-     - 257
-   * - ff_hot_low_supply
-     - 12.8
-     - 22.3
-     - 0.38
-     - 0.76, 1.22
-     - 1.08, 0.65
-     - 645
+     - 0.004, 0.42
+     - 515
      - 241
+   * - ff_hot_low_supply
+     - 13.1
+     - 22.7
+     - 0.51
+     - 1.05, 1.03
+     - 1.01, 0.58
+     - 30
+     - 218
    * - ss_cold_low_rc
-     - 19.8
-     - 18.9
-     - 0.39
-     - 0.93, 0.78
-     - 0.38, 0.39
-     - 823
-     - 269
-   * - ff_hot_high_rc
-     - 12.2
+     - 19.7
      - 18.6
-     - 0.48
-     - 1.12, 0.97
-     - 0.29, 0.55
-     - 253
-     - 237
+     - 0.40
+     - 0.93, 0.80
+     - 0.35, 0.36
+     - 809
+     - 266
+   * - ff_hot_high_rc
+     - 12.5
+     - 18.5
+     - 0.49
+     - 1.09, 0.98
+     - 0.32, 0.50
+     - 389
+     - 249
 
 Convergence and run time
 ------------------------
 
-The linearity sweep at ss_cold_low_rc needed dynamic gmin stepping at 8 of its 1024 points, and the settle runs
-at ff_hot_low_supply and ff_hot_high_rc needed it once each, for their initial operating point. No other run
-needed it. No crossing run took noticeably longer than its tt run. The compliance run at tt took three times
-the CPU time of the other three compliance runs, as in the earlier crossings run, and the cause was not looked
-into.
+No DC sweep needed gmin or source stepping at any point. Each settle run needs dynamic gmin stepping once,
+for its initial operating point, at tt as at every crossing. No crossing run took noticeably longer than its
+tt run. The compliance run at tt took three times the CPU time of the other three compliance runs, as in the
+earlier crossings run, and the cause was not looked into.
 
 Notes
 -----
 
-ff_hot_low_supply is the crossing with the least settling margin, 2.7 ns on 512 to 511. At 1.62 V and 125 C
+ff_hot_low_supply is the crossing with the least settling margin, 2.3 ns on 512 to 511. At 1.62 V and 125 C
 the lower switches' weak pull-up is weakest, so they open last and n of the source that joins the divider
-carries the idle cascode longest. The same crossing reads the rise as 0.76 LSB and the fall as 1.22 LSB,
-because the held 511 and 512 still drift 1 us after their edges: the idle cascodes left a few tens of mV short
-of n recharge through their keepers over microseconds. Both steps stay above the bench's 0.5 LSB floor, so
-the settling times count, and the carry margin is 0.38 LSB.
+carries the idle cascode longest. The same crossing has the largest glitch on the upward carry, 1.01 pC.
 
-The large step from 0 to 1023 takes 250 to 820 ns to come within 1 LSB, set by the same recharge, which also
-holds vbc 13 to 26 mV low at first. No row holds it.
+The large step from 0 to 1023 takes 30 to 809 ns to come within 1 LSB, and longest at the cold corners, where
+the main devices have the least Vsd. No row holds it. At ss_cold_low_rc the held 511 and 512 still drift 1 us
+after their edges, so the rise and fall read 0.93 and 0.80 LSB. Both stay above the bench's 0.5 LSB floor, so
+the settling times count.
+
+A first run of these benches on 2026-12-21, with the matrix's first out switches (16 low-Vt cells of L 0.35
+um, see the design failures), also met every row, with 512 to 511 at 22.3 ns at ff_hot_low_supply.

@@ -50,24 +50,25 @@ Normal operation
 ----------------
 
 The code on code[9:0] is decoded and registered on the rising edge of clk. A carry from one segment to the
-next is the slowest single step. At tt the output is within 1 LSB of the new current @settle:tt@ ns after the
-edge going up (511 to 512) and @fall_settle:tt@ ns going down (512 to 511), and at worst @settle:worst@ ns and
-@fall_settle:worst@ ns over the corners. From 25 ns after either carry's edge until the next edge, the output
-stays on the new code's side of the midpoint between the old and new currents, by at least @carry_margin:worst@
-LSB, so a loop that samples 25 ns or more after its clock edge never sees a step backward. Each carry carries a
-glitch in its own direction: the net charge of the output's error over the first 25 ns is @glitch_rise:tt@ pC
-going up and @glitch_fall:tt@ pC going down at tt, and at most @glitch:worst@ pC over the corners, against a goal
-of 0.3 pC (settle bench of the release run).
+next is the slowest single-code step. At tt the output is within 1 LSB of the new current 14.3 ns after the
+edge going up (511 to 512) and 17.6 ns going down (512 to 511), and at worst 18.9 ns and 19.3 ns over the
+corners. From 25 ns after either carry's edge until the next edge, the output stays on the new code's side of
+the midpoint between the old and new currents by at least 0.42 LSB, so a loop that samples 25 ns or more after
+its clock edge never sees a step backward. Each carry carries a glitch in its own direction. The net charge of
+the output's error over the first 25 ns is 0.004 pC going up and 0.42 pC going down at tt, and at most
+0.52 pC over the corners, against a goal of 0.3 pC (settle bench of the release run).
 
-A large step settles more slowly. 0 to 1023 comes within 1 LSB in @large_up:tt@ ns at tt and @large_up:worst@ ns
-at worst, and 1023 to 511 in @large_down:tt@ ns and @large_down:worst@ ns. The idle cascodes that a large step
-leaves a few tens of mV short of their source's n recharge through their keepers over microseconds, and hold
-vbc low until then (by @vbc_up:worst@ mV at worst after 0 to 1023). rst_n low clears the register to code 0 at
-once, with no clock. The output current is 1.5625 uA a code for a 10 uA reference, so it scales with the current
-sunk from iref (159.84375 times it at code 1023). out must stay between 0.2 and 0.8 V. The current that is not
-at out flows from dump, which is tied to vss. The 10 uA reference and the load's 2 pF set the specified
-conditions, and the supply is 1.62 to 1.98 V from -40 to 125 C. At 125 C the idle out switches leak into out:
-code 0 gives @zero_ff@ uA at ff_hot (@zero_ff_lsb@ LSB) and @zero_tt@ uA at tt.
+A large step settles more slowly. 0 to 1023 comes within 1 LSB in 515 ns at tt and 767 ns at worst, and
+1023 to 511 in 15 ns and 146 ns at worst. vbc falls by up to 26 mV at 0 to 1023 and recovers over about a
+microsecond. We read this as the idle cascodes that the step leaves a few tens of mV short of their source's n
+recharging through their keepers, because a vbc generator at four times the current did not shorten it (settle
+bench on a scratch copy at tt and ss_cold). rst_n low clears the register to code 0 at once, with no clock.
+
+The output current is 1.5625 uA a code for a 10 uA reference, so it scales with the current sunk from iref
+(159.84375 times it at code 1023). out must stay between 0.2 and 0.8 V. The current that is not at out flows
+from dump, which is tied to vss. The 10 uA reference and the load's 2 pF set the specified conditions, and the
+supply is 1.62 to 1.98 V from -40 to 125 C. At 125 C the idle out switches leak into out, so code 0 gives
+0.53 uA at ff_hot (0.34 LSB), against under 0.001 uA at tt.
 
 To place the DAC in an xschem schematic, use xschem/rakmono.sym, whose pins netlist in the order of
 `.subckt rakmono` (the build checks this with `make symbol`), and include spice/rakmono.spice after
@@ -130,91 +131,90 @@ the previous release set beside these columns were not repeated on the repaired 
      - ss_cold
      - ff_hot
    * - Smallest step, worst of 10 seeds (at least 0.01 LSB)
-     - @monotonic:tt@
-     - @monotonic:ss_cold@
-     - @monotonic:ff_hot@
+     - 0.704
+     - 0.664
+     - 0.745
    * - Largest \|DNL\|, worst of 10 seeds (at most 0.8 LSB, stretch 0.5)
-     - @dnl:tt@
-     - @dnl:ss_cold@
-     - @dnl:ff_hot@
+     - 0.296
+     - 0.336
+     - 0.255
    * - Largest carry-step \|DNL\| without mismatch (at most 0.1 LSB, own row)
-     - @carry_dnl:tt@
-     - @carry_dnl:ss_cold@
-     - @carry_dnl:ff_hot@
+     - 0.0028
+     - 0.0039
+     - 0.0011
    * - Endpoint INL, worst of 10 seeds (LSB, no row)
-     - @inl:tt@
-     - @inl:ss_cold@
-     - @inl:ff_hot@
+     - 0.89
+     - 1.01
+     - 0.78
    * - Full-scale error, range over 10 seeds (within 4 %)
-     - @fullscale:tt@
-     - @fullscale:ss_cold@
-     - @fullscale:ff_hot@
+     - -1.70 to +2.32
+     - -1.74 to +2.84
+     - -1.42 to +1.90
    * - Smallest main-device Vsd at code 1023, over 10 seeds (at least 120 mV, own row)
-     - @main_vsd:tt@
-     - @main_vsd:ss_cold@
-     - @main_vsd:ff_hot@
+     - 270
+     - 151
+     - 291
    * - Code-1023 change for out from 0.2 to 0.8 V (at most 1 %), and the least main-device Vsd over it
-     - @compliance:tt@
-     - @compliance:ss_cold@
-     - @compliance:ff_hot@
+     - 
+     - 0.0058 %, 153 mV
+     - 
    * - 511 to 512 within 1 LSB of the clock edge (at most 25 ns)
-     - @settle:tt@
-     - @settle:ss_cold@
-     - @settle:ff_hot@
+     - 14.3
+     - 18.9
+     - 12.6
    * - 512 to 511 within 1 LSB (at most 25 ns, own row)
-     - @fall_settle:tt@
-     - @fall_settle:ss_cold@
-     - @fall_settle:ff_hot@
+     - 17.6
+     - 18.2
+     - 19.3
    * - Carry margin, both carries, from 25 ns to the next edge (at least 0.1 LSB, own row)
-     - @carry_margin:tt@
-     - @carry_margin:ss_cold@
-     - @carry_margin:ff_hot@
+     - 0.48
+     - 0.42
+     - 0.47
    * - Glitch charge over 25 ns, 511 to 512 and 512 to 511 (pC, goal 0.3, no row)
-     - @glitch:tt@
-     - @glitch:ss_cold@
-     - @glitch:ff_hot@
+     - 0.004, 0.42
+     - 0.33, 0.36
+     - 0.31, 0.52
    * - Largest excursion past the old code, rise and fall (LSB, no row)
-     - @backward:tt@
-     - @backward:ss_cold@
-     - @backward:ff_hot@
+     - 164, 22
+     - 130, 25
+     - 174, 16
    * - 0 to 1023 and 1023 to 511 within 1 LSB (ns, no row)
-     - @large:tt@
-     - @large:ss_cold@
-     - @large:ff_hot@
+     - 515, 15
+     - 767, 146
+     - 385, 17
    * - vbc's largest excursion after 511 to 512, 512 to 511 and 0 to 1023 (mV, no row)
-     - @vbc:tt@
-     - @vbc:ss_cold@
-     - @vbc:ff_hot@
+     - 2.3, 1.8, 24
+     - 1.8, 1.3, 22
+     - 1.9, 1.3, 26
    * - Ramp 480 to 543 at 20 MHz, smallest landed step (at least 0.01 LSB)
-     - @ramp_rises:tt@
-     - @ramp_rises:ss_cold@
-     - @ramp_rises:ff_hot@
+     - 0.979
+     - 0.963
+     - 0.980
    * - Ramp, largest landed error (at most 1 LSB)
-     - @ramp_lands:tt@
-     - @ramp_lands:ss_cold@
-     - @ramp_lands:ff_hot@
+     - 0.288
+     - 0.443
+     - 0.261
    * - Overhead supply current with the ramp running (at most 150 uA at tt)
-     - @overhead:tt@
-     - @overhead:ss_cold@
-     - @overhead:ff_hot@
+     - 30.9
+     - 27.6
+     - 40.9
    * - Model against transistors, largest \|DNL\|, worst of 4 seeds (within 0.1 LSB)
-     - @model_agreement:tt@
-     - @model_agreement:ss_cold@
-     - @model_agreement:ff_hot@
+     - 0.0090
+     - 0.0042
+     - 0.0668
    * - Model's endpoint INL, worst of 4 seeds (at most 1 LSB, stretch)
-     - @model_inl:tt@
-     - @model_inl:ss_cold@
-     - @model_inl:ff_hot@
+     - 0.43
+     - 0.47
+     - 0.33
    * - Divider DNL that the core sets, worst of 10 seeds (at most 0.8 LSB, core)
-     - @divider:tt@
-     - @divider:ss_cold@
-     - @divider:ff_hot@
+     - 0.339
+     - 0.384
+     - 0.293
 
 The compliance sweep runs at ss_cold only, as the specification sets it. The reference pin current read 10.004
 to 10.010 uA in every run. The model's own row at tt without mismatch, which the model's planted fault aims
-at, read @model_dnl_tt@ LSB against 0.8. The glitch and large-step rows have no limit; the glitch's goal of
-0.3 pC is met at tt going up and missed going down, and the datasheet gives the figures so that an integrator
-can judge them.
+at, read 0.0086 LSB against 0.8. The glitch has no row: its goal of 0.3 pC is met only by the upward carry at
+tt, and the other carries read 0.31 to 0.52 pC.
 
 .. image:: linearity_tt.png
 
@@ -338,26 +338,24 @@ Carries and large steps
 -----------------------
 
 Within 25 ns of a carry the output does swing past the old code. At 511 to 512 the load current first dips by
-up to @backward_rise:worst@ LSB for about 2 ns, while the steering pairs join out to dump through their
-branch nodes and the drivers make before they break, and at 512 to 511 it first rises by up to
-@backward_fall:worst@ LSB above the old code. Both are over within about 4 ns. What follows is in the
-step's own direction: after 511 to 512, the out cascode that turns on gives up a third of its channel charge,
-most of it toward out, and after 512 to 511, the cascode that goes idle charges from n, which takes current
-from the divider until its lower switch opens about 10 ns after the edge. The plot above shows both.
+up to 174 LSB for about 2 ns, and at 512 to 511 it first rises by up to 25 LSB above the old code. Both are
+over within about 4 ns. What follows is in the step's own direction. After 511 to 512 the out cascode that
+turns on gives up part of its channel charge, and after 512 to 511 the cascode that goes idle charges from n,
+which takes current from the divider until its lower switch opens about 10 ns after the edge. The plot above
+shows both.
 
 The idle cascodes end a few tens of mV short of n, because they charge while n itself is pulled down, and
 their keepers make up the difference over microseconds. The charge that vbc sees therefore does not cancel
-exactly between the cascode that goes idle and the one that turns on: vbc moves by @vbc_rise:worst@ mV at a
-carry and by up to @vbc_up:worst@ mV at 0 to 1023, and recovers as the keepers finish. At ss_cold, where the
-main devices have the least Vsd, that moves the output by a few tenths of an LSB for about a microsecond
-after a large step. It shows as the ramp's landing error (@ramp_lands:ss_cold@ LSB at ss_cold, which the
-ramp bench measures 1 us after a step from 0 to 479), and as the large steps' settling above. The model
-leaves it out.
+exactly between the cascode that goes idle and the one that turns on. vbc moves by up to 2.3 mV at a carry and
+by up to 26 mV at 0 to 1023, and recovers as the keepers finish. At ss_cold, where the main devices have the
+least Vsd, that moves the output by a few tenths of an LSB for about a microsecond after a large step. It shows
+as the ramp's landing error (0.443 LSB at ss_cold, where the ramp starts 1 us after a step from 0 to 479) and
+as the large steps' settling above. The model leaves it out.
 
 Supply current and area
 -----------------------
 
-The overhead current, everything from vdd except the 1.6 mA that goes to out or dump, is @overhead:tt@ uA at tt
+The overhead current, everything from vdd except the 1.6 mA that goes to out or dump, is 30.9 uA at tt
 with the ramp running, against 150 uA (ramp bench, release run). The drawn core takes 46,827 um2. The other
 blocks are not drawn.
 
@@ -381,7 +379,7 @@ fall_time_constant otherwise, and dump takes the rest of the 16 sources' current
    * - Parameter
      - Unit
      - Meaning
-     - Value at tt, no mismatch (model bench in `signoff sim`, 2026-12-21)
+     - Value at tt, no mismatch (model bench of the release run)
    * - output_current_0 to output_current_15
      - A
      - each source at out, at 0 V on out
@@ -401,11 +399,11 @@ fall_time_constant otherwise, and dump takes the rest of the 16 sources' current
    * - output_conductance
      - S
      - each source at out
-     - 5.4 nS
+     - 4.7 nS
    * - rise_time_constant, fall_time_constant
      - s
      - time to 1 - 1/e of a code 0 to 1023 step and of the step back to 0, from the drivers' inputs
-     - 0.19, 0.36 ns
+     - 0.29, 0.51 ns
 
 The model bench (benches/model.py) makes the block runs at the corner and seed of the run, through exactly the
 netlist of the transistor sweep, so that every device gets the same mismatch draw. It drives the switch
@@ -413,19 +411,19 @@ drivers' inputs through a sequence of states: every source at dump, each source 
 the divider with its branches at dump and then at out, each branch alone, and code 1023 at two out voltages
 for the conductance. Every current at out is taken against a state with the same switches off, so that the off
 switches' leakage cancels, as it does between the transistor sweep's codes. That leakage is larger since the
-repair, because an idle low-Vt out switch now holds n's voltage off out (@zero_ff@ uA at code 0 at ff_hot
+repair, because an idle low-Vt out switch now holds n's voltage off out (0.53 uA at code 0 at ff_hot
 without mismatch, release run), and it moves with V(out), which the model does not describe. The block runs
 read it into the branch currents, so the model's largest \|DNL\| at ff_hot stands further from the
-transistors' than at the other corners (@model_agreement:ff_hot@ LSB at worst against 0.1). A transient from code 0 to 1023 and
+transistors' than at the other corners (0.0668 LSB at worst against 0.1). A transient from code 0 to 1023 and
 back gives the two time constants. The bench then sweeps the compiled model through all 1024 codes into the
 same load, sweeps the transistors, and prints model.dnl_agreement_lsb, the difference of their largest
 \|DNL\|. It also prints the block runs' code-1023 current against the transistor sweep's, which differed by at
-most @draw_check@ pA in the release run, so the draws matched.
+most 0.3 pA in the release run, so the draws matched.
 
 Last, the bench steps the drivers' inputs from 511 to 512 and back, on the transistors and on the model, and
 prints each carry's time to within 1 LSB for both. At tt without mismatch the transistors took 14.2 ns
-and 17.1 ns, and the model, whose lag starts within 1 LSB of a 1 LSB step, 0 ns (model bench in
-`signoff sim`, 2026-12-21). The model leaves out what happens inside those nanoseconds: the carry glitch
+and 17.0 ns, and the model, whose lag starts within 1 LSB of a 1 LSB step, 0 ns (model bench of the release
+run). The model leaves out what happens inside those nanoseconds: the carry glitch
 (an excursion of tens of LSB past the new code, in the step's direction, that decays in 15 to 20 ns), the
 large steps' slow tail while vbc recovers (the model's time constants are the first swing's, under a
 nanosecond), the register, the INL bow above and the leakage offset at code 0. A loop simulated with the model

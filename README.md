@@ -39,34 +39,37 @@ the logic from their schematics, in ngspice, from the release run (`signoff run 
 signoff/core.toml and signoff/rakmono.toml on a clean clone of this tree, 2026-12-21). Signoff labels the
 DAC's rows "met on the schematic", because those other leaves are not drawn. Mismatch rows take 10 fixed seeds
 at each corner, the model's rows 4. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and
-ff_hot (1.98 V, 125 C, low R and C). The datasheet has every figure by corner, schematic beside extracted.
+ff_hot (1.98 V, 125 C, low R and C). The datasheet has every figure by corner.
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| Every step positive (monotonic) | at least 0.01 LSB | 0.665 LSB | ss_cold, sample 1 | linearity | met, extracted core |
-| Largest \|DNL\|, over mismatch | at most 0.8 LSB | 0.335 LSB | ss_cold, sample 1 | linearity | met, extracted core |
-| Largest \|DNL\|, stretch | at most 0.5 LSB | 0.335 LSB | ss_cold, sample 1 | linearity | met, extracted core |
+| Every step positive (monotonic) | at least 0.01 LSB | 0.664 LSB | ss_cold, sample 1 | linearity | met, extracted core |
+| Largest \|DNL\|, over mismatch | at most 0.8 LSB | 0.336 LSB | ss_cold, sample 1 | linearity | met, extracted core |
+| Largest \|DNL\|, stretch | at most 0.5 LSB | 0.336 LSB | ss_cold, sample 1 | linearity | met, extracted core |
 | Code-1023 current against 159.84375 times the reference, over mismatch | within 4 % | +2.84 % | ss_cold, sample 4 | linearity | met, extracted core |
-| Code-1023 current change, out 0.2 to 0.8 V | at most 1 % | 0.0170 % | ss_cold | compliance | met, extracted core |
-| Ramp through the register rises on every code, tt | at least 0.01 LSB | 0.910 LSB | tt | ramp | met, extracted core |
-| Ramp 480 to 543 at 20 MHz, smallest landed step | at least 0.01 LSB | 0.559 LSB | ss_cold | ramp | met, extracted core |
-| Ramp 480 to 543 at 20 MHz, largest landed error | at most 1 LSB | 0.281 LSB | ss_cold | ramp | met, extracted core |
-| Overhead supply current with the ramp running | at most 150 uA | 30.8 uA | tt | ramp | met, extracted core |
-| Code 511 to 512 within 1 LSB | at most 25 ns | 13.0 ns (10.8 at tt) | ff_hot | settle | met, extracted core |
-| Model against transistors, largest \|DNL\|, same corner and seed | within 0.1 LSB | 0.0123 LSB | ff_hot, sample 4 | model | met, model against extracted core |
-| Model endpoint INL over seeds, stretch | at most 1 LSB | 0.48 LSB | ss_cold, sample 3 | model | met, from the model |
+| Code-1023 current change, out 0.2 to 0.8 V | at most 1 % | 0.0058 % | ss_cold | compliance | met, extracted core |
+| Ramp through the register rises on every code, tt | at least 0.01 LSB | 0.979 LSB | tt | ramp | met, extracted core |
+| Ramp 480 to 543 at 20 MHz, smallest landed step | at least 0.01 LSB | 0.963 LSB | ss_cold | ramp | met, extracted core |
+| Ramp 480 to 543 at 20 MHz, largest landed error | at most 1 LSB | 0.443 LSB | ss_cold | ramp | met, extracted core |
+| Overhead supply current with the ramp running | at most 150 uA | 30.9 uA | tt | ramp | met, extracted core |
+| Code 511 to 512 within 1 LSB | at most 25 ns | 18.9 ns (14.3 at tt) | ss_cold | settle | met, extracted core |
+| Model against transistors, largest \|DNL\|, same corner and seed | within 0.1 LSB | 0.0668 LSB | ff_hot, sample 1 | model | met, model against extracted core |
+| Model endpoint INL over seeds, stretch | at most 1 LSB | 0.47 LSB | ss_cold, sample 3 | model | met, from the model |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | Icarus | logic | met |
 | Routed logic: violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0, at least 0 | 0, 3.071 ns, 0.175 ns | sky130hd | flow | met |
 | Divider DNL that the drawn core sets, over mismatch (core) | at most 0.8 LSB | 0.384 LSB | ss_cold, sample 9 | divider | met, extracted core |
 
-Rows of our own hold the main devices' headroom, at least 120 mV of Vsd: 151 mV over the samples at code
-1023 (ss_cold, sample 5), and 153 mV over the compliance sweep. The model's largest \|DNL\| at tt without
-mismatch, a row that the model's planted fault aims at, read 0.0088 LSB. Four planted faults (two in
-circuits, one in the layout, one in the logic) were each caught. `make seeds` ran the model over 300 fixed seeds
-at tt and ss_cold: every seed met the monotonic, dnl (and its stretch) and fullscale rows, and 98.3 % and
-97.0 % met the model's INL stretch goal. `make fullscale-seeds` measured a full-scale sigma of 0.80 % at tt
-and 0.92 % at ss_cold over 100 seeds, and `make crossings` met every row at the three crossings of the ranges.
-CI took 23.0 minutes and 86.4 CPU-minutes on 8 cores (`.ci/run` on a clean clone, 2026-12-21).
+Rows of our own hold both carries at every corner: 512 to 511 within 1 LSB in at most 25 ns (worst 19.3 ns, at
+ff_hot), and from 25 ns after either carry's edge the output stays at least 0.1 LSB on the new code's side of
+the old-new midpoint (worst 0.42 LSB, at ss_cold). The largest carry step's \|DNL\| without mismatch, which
+shows whether n sits at the same voltage on every path, is at most 0.1 LSB (worst 0.0039 LSB). The main
+devices keep at least 120 mV of Vsd: 151 mV over the samples at code 1023 (ss_cold, sample 4), and 153 mV
+over the compliance sweep. The model's largest \|DNL\| at tt without mismatch, a row that the model's planted
+fault aims at, read 0.0086 LSB. Five planted faults (three in circuits, one in the layout, one in the logic)
+were each caught. A sixth slip, an out switch's well tied to out, is caught by no row and is kept as a listed
+miss (datasheet, Rows not met). `make crossings` met every row at the three crossings of the ranges.
+MANY_SEEDS
+CI_TIME
 
 `signoff/pending`, which CI prints, lists the rows not met and the parts not built. It is empty.
 

@@ -9,8 +9,7 @@ the unit sources' mismatch.
 The matched core (reference, unit sources and divider units) is drawn in common centroid and clean in DRC and
 LVS. The switches, cascodes, steering pairs, drivers, reference mirror and logic are simulated from their
 schematics. Every figure below names the run that made it. "Release run" is `signoff run --release` on both
-sign-off configurations, made on a clean clone of this tree on 2026-12-21, and "schematic runs" are
-`signoff sim ... --schematic` of the same benches, same corners and same seeds, made the same day.
+sign-off configurations, made on a clean clone of this tree on 2026-12-21.
 
 Ports
 -----
@@ -232,9 +231,9 @@ Linearity over many seeds, from the model
 
 The sign-off's 10 seeds a corner are too few for the share of parts that meet a row. `make seeds` takes the
 model's block runs and its 1024-code sweep, without the transistor sweep, over 300 fixed seeds at tt and at
-ss_cold on the extracted core (4.6 CPU-seconds a seed, 46 CPU-minutes in all, 2026-12-21). The figures come
-from the model. Its agreement with the transistors was last measured in the release run, within 0.013 LSB on
-largest \|DNL\| at every corner. Seeds 1 to 300 are the same at both corners, so the two columns are 300 draws
+ss_cold on the extracted core with the repaired matrix (6.2 CPU-seconds a seed, 62 CPU-minutes in all,
+2026-12-21). The figures come from the model. Its agreement with the transistors on largest \|DNL\| was last
+measured in the release run, within 0.009 LSB at tt and 0.004 LSB at ss_cold. Seeds 1 to 300 are the same at both corners, so the two columns are 300 draws
 at two corners, not 600 draws.
 
 .. list-table::
@@ -250,16 +249,16 @@ at two corners, not 600 draws.
      - 0.163, 0.078, 0.458
      - dnl (0.8): 100 %, 100 %. Stretch (0.5): 100 %, 100 %
    * - Smallest step (LSB)
-     - 0.903, 0.063, 0.623
-     - 0.888, 0.072, 0.567
+     - 0.903, 0.063, 0.622
+     - 0.888, 0.072, 0.566
      - monotonic (0.01): 100 %, 100 %
    * - Endpoint INL (LSB)
-     - 0.532, 0.167, 1.188
-     - 0.610, 0.192, 1.373
+     - 0.532, 0.167, 1.185
+     - 0.611, 0.192, 1.355
      - model_inl stretch (1): 98.3 %, 97.0 %
    * - Full-scale error (%)
      - -0.002, 0.804, +2.323
-     - +0.188, 0.919, +2.843
+     - +0.185, 0.919, +2.841
      - fullscale (4 %): 100 %, 100 %
 
 .. image:: model_seeds.png
@@ -275,11 +274,11 @@ cause. DNL and the model's agreement on it are not affected.
 Full-scale current
 ------------------
 
-The full-scale current follows the reference. `make fullscale-seeds` (2026-12-20) solved code 1023 for 100
-fixed seeds at tt and at ss_cold on the extracted core and measured a sigma of 0.80 % and 0.92 %, means
-within 0.16 % of the runs without mismatch, and a worst seed of +2.84 %, against the specification's 4 %
-(the full-scale seeds note has both its runs). The model's 300 seeds above give the same sigmas, 0.80 % and
-0.92 %, and the same worst seed.
+The full-scale current follows the reference. `make fullscale-seeds` (2026-12-21) solved code 1023 for 100
+fixed seeds at tt and at ss_cold on the extracted core with the repaired matrix and measured a sigma of
+0.80 % and 0.92 %, means within 0.16 % of the runs without mismatch, and a worst seed of +2.84 %, against the
+specification's 4 % (the full-scale seeds note has its three runs). The model's 300 seeds above give the same
+sigmas, 0.80 % and 0.92 %, and the same worst seed.
 
 The drawn core
 --------------
@@ -331,7 +330,7 @@ Crossings of the ranges
 The compliance, linearity and settle benches also ran without mismatch at ff with 1.62 V and 125 C, at ss with
 1.62 V, -40 C and low R and C, and at ff with 1.98 V, 125 C and high R and C (`make crossings`, 2026-12-21,
 extracted core, repaired matrix). Every figure met its row, the rows of our own included. The least margin
-was 512 to 511 at ff and 1.62 V, 22.3 ns against 25, where the lower switches' weak pull-up is weakest. The
+was 512 to 511 at ff and 1.62 V, 22.7 ns against 25, where the lower switches' weak pull-up is weakest. The
 crossings note has the tables.
 
 Carries and large steps

@@ -62,8 +62,9 @@ the bench or run that now covers it.
      - Ramp and settle had no LSB or static reference a deck could produce, and a register that never
        clocked would read 0 ns.
      - Serious
-     - Settle holds 0 and 1023 for 1 us and 511 for 3 us, takes its final value after a 1 us hold and counts
-       only a rise above 0.5 LSB. Ramp compares with a DC sweep of the same codes.
+     - Settle holds 0, 1023 and 511 for 1 us each (511 for 3 us until the carry repair removed the tail),
+       takes its final value after a 1 us hold and counts only a step above 0.5 LSB. Ramp compares with a DC
+       sweep of the same codes.
      - settle, ramp_rises, ramp_lands
    * - R9
      - CPU time was undercounted.
@@ -122,8 +123,8 @@ simulation, are folded in as C1 and C2. The first cut's figures quoted here come
      - Serious
      - None before the specification is built, because 511 to 512 is met with margin. The settle bench
        prints the tail and the glitch, and the datasheet states both. Keeping idle cascodes alive is the
-       later fix.
-     - settle (drop_tail_lsb, glitch_pc, fall_settle_ns)
+       later fix, which the carry repair made (R21).
+     - settle (drop_tail_lsb, rise_glitch_pc, fall_settle_ns)
    * - R16
      - Settle was met on the schematic only, while the specification holds it on the extracted core.
      - Serious

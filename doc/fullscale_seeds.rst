@@ -92,5 +92,11 @@ core, 0.81 % to 1.07 %, stays under the budget. The mean's own spread is about 0
 stays 1.16 % inside the specification's 4 %. For comparison, the second design review's 40-seed run on the
 first cut, with its 2-finger reference, gave a sigma of 1.71 % at tt.
 
-The 200 seeded runs took 629 CPU seconds on the schematic and 321 on the extracted core (3.1 and 1.6 s each),
+The target ran a third time on 2026-12-21 with `JOBS=4`, on the extracted core with the repaired switch
+matrix. It gave +0.048 % and +0.241 % without mismatch at tt and ss_cold, means of -0.087 % and +0.085 %
+(-0.135 % and -0.156 % against the runs without mismatch), sigmas of 0.802 % and 0.919 %, and seeds from
+-2.08 % to +2.32 % at tt and from -2.13 % to +2.84 % at ss_cold, so the matrix left the full-scale spread as
+it was. Its 200 seeded runs took 434 CPU seconds.
+
+The 200 seeded runs of the first two runs took 629 CPU seconds on the schematic and 321 on the extracted core (3.1 and 1.6 s each),
 counting signoff and ngspice together.

@@ -62,13 +62,15 @@ ff_hot (1.98 V, 125 C, low R and C). The datasheet has every figure by corner.
 Rows of our own hold both carries at every corner: 512 to 511 within 1 LSB in at most 25 ns (worst 19.3 ns, at
 ff_hot), and from 25 ns after either carry's edge the output stays at least 0.1 LSB on the new code's side of
 the old-new midpoint (worst 0.42 LSB, at ss_cold). The largest carry step's \|DNL\| without mismatch, which
-shows whether n sits at the same voltage on every path, is at most 0.1 LSB (worst 0.0039 LSB). The main
+shows whether n sits at the same voltage on every path, is held to 0.1 LSB (worst 0.0039 LSB). The main
 devices keep at least 120 mV of Vsd: 151 mV over the samples at code 1023 (ss_cold, sample 4), and 153 mV
 over the compliance sweep. The model's largest \|DNL\| at tt without mismatch, a row that the model's planted
 fault aims at, read 0.0086 LSB. Five planted faults (three in circuits, one in the layout, one in the logic)
 were each caught. A sixth slip, an out switch's well tied to out, is caught by no row and is kept as a listed
 miss (datasheet, Rows not met). `make crossings` met every row at the three crossings of the ranges.
-MANY_SEEDS
+`make seeds` ran the model over 300 fixed seeds at tt and ss_cold on the repaired matrix: every seed met the
+monotonic, dnl (and its stretch) and fullscale rows, and 98.3 % and 97.0 % met the model's INL stretch goal.
+`make fullscale-seeds` measured a full-scale sigma of 0.80 % at tt and 0.92 % at ss_cold over 100 seeds.
 CI_TIME
 
 `signoff/pending`, which CI prints, lists the rows not met and the parts not built. It is empty.

@@ -88,21 +88,21 @@ Each source's drain, n, has three paths, and each passes the same devices below 
 pfet switch (W 24 um, L 0.15 um) and then 64 copies of the divider unit cell on vbc. On the divider path the
 64 cells are the divider itself. On the out and dump paths they are the path's own cascode, and above it sits
 a low-Vt switch (24 cells of W 2 um, L 0.5 um) to out or to dump, in an n-well tied to its own source. So n
-sits at the same voltage whichever path is on, within 0.003 LSB of carry shift (carry_dnl, below), and the
+sits at the same voltage whichever path is on, within 0.004 LSB of carry shift (carry_dnl, below), and the
 main device's output conductance cannot move a carry. No cascode is ever cut off. When a path goes idle, its
 low-Vt switch opens first, the cascode charges to n through the lower switch and sits in triode with its
 channel formed, and about 10 ns later the lower switch opens too, so that the idle cascode's 4.8 pF of channel
 no longer loads n. A keeper (W 0.42 um, L 10 um) holds the idle cascode at n against leakage. When a path
-turns on, both switches close within a nanosecond, and the cascode gives up a third of its channel charge,
-most of it toward out. Every segment change swaps one idle cascode for another, so the charge that vbc sees
+turns on, both switches close within a nanosecond, and the cascode gives up part of its channel charge.
+Every segment change swaps one idle cascode for another, so the charge that vbc sees
 nearly cancels.
 
 The reference is 4 fingers of the same finger, so the mirror ratio is exactly 10 in whole fingers. A replica
 switch and replica cascode hold its drain at the level of n. Its mismatch is common to all 16 sources and
 sets the spread of the full-scale current, which is why the finger was scaled in W and L together from the
 first cut's W 14 um, L 1 um. The cascode bias vbc follows 0.3 V plus a unit cell's Vsg below vdd, from a
-5 uA copy through two source fingers, and bottoms out at vss at ss_cold. vbc carries 200 pF of pfet gate to
-vdd. The generator restores vbc only slowly, at about its 5 uA, which sets the settling of large steps.
+5 uA copy through two source fingers, and comes down to 88 mV at ss_cold. vbc carries 200 pF of pfet gate to
+vdd.
 
 Each switch gate has its own inverter. The divider switches and the steering pairs turn on fast and off slowly,
 so a new path is on before the old one opens and n never floats. The low-Vt switches' inverters pull up with

@@ -71,7 +71,8 @@ miss (datasheet, Rows not met). `make crossings` met every row at the three cros
 `make seeds` ran the model over 300 fixed seeds at tt and ss_cold on the repaired matrix: every seed met the
 monotonic, dnl (and its stretch) and fullscale rows, and 98.3 % and 97.0 % met the model's INL stretch goal.
 `make fullscale-seeds` measured a full-scale sigma of 0.80 % at tt and 0.92 % at ss_cold over 100 seeds.
-CI_TIME
+CI took 24.2 minutes and 95.1 CPU-minutes on 8 cores (`.ci/run` on a clean clone, with an empty HOME and
+Debian's python3 first on PATH, 2026-12-21).
 
 `signoff/pending`, which CI prints, lists the rows not met and the parts not built. It is empty.
 

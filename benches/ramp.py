@@ -57,10 +57,10 @@ def transient_deck():
     for bit in range(10):
         lines += [code_source(bit), f"xb{bit} code{bit}_src 0 0 bench bench code_{bit} sky130_fd_sc_hd__buf_2"]
     # Trapezoidal: a copy at a fifth of the step moved no landing by more than 0.003 LSB at tt and ss_cold,
-    # and Gear moved none by more than 0.002 LSB at tt, for 25 CPU-minutes against 19.
+    # and Gear moved none by more than 0.002 LSB at tt, for 25 CPU-minutes against 19 (L 0.35 out switches).
     lines += [".option reltol=1e-5 abstol=1e-12 klu", ".control",
-              "save i(v.xload.vdrain) i(vvdd) i(vdump) v(clk)",
-              f"tran 1n {stop:.6e} 0 10n", "let iout = i(v.xload.vdrain)", "let isupply = -i(vvdd)", "let idump = i(vdump)",
+              "save i(v.xload.vdrain) i(vvdd) i(vdump) v(clk)", f"tran 1n {stop:.6e} 0 10n",
+              "let iout = i(v.xload.vdrain)", "let isupply = -i(vvdd)", "let idump = i(vdump)",
               "set wr_singlescale", "set wr_vecnames", "wrdata ramp.dat iout isupply idump v(clk)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -67,7 +67,8 @@ The output current is 1.5625 uA a code for a 10 uA reference, so it scales with 
 (159.84375 times it at code 1023). out must stay between 0.2 and 0.8 V. The current that is not at out flows
 from dump, which is tied to vss. The 10 uA reference and the load's 2 pF set the specified conditions, and the
 supply is 1.62 to 1.98 V from -40 to 125 C. At 125 C the idle out switches leak into out, so code 0 gives
-0.53 uA at ff_hot (0.34 LSB), against under 0.001 uA at tt.
+0.53 uA at ff_hot (0.34 LSB), against under 0.001 uA at tt (linearity bench of the release run, without
+mismatch).
 
 To place the DAC in an xschem schematic, use xschem/rakmono.sym, whose pins netlist in the order of
 `.subckt rakmono` (the build checks this with `make symbol`), and include spice/rakmono.spice after
@@ -91,8 +92,9 @@ a low-Vt switch (24 cells of W 2 um, L 0.5 um) to out or to dump, in an n-well t
 sits at the same voltage whichever path is on, within 0.004 LSB of carry shift (carry_dnl, below), and the
 main device's output conductance cannot move a carry. No cascode is ever cut off. When a path goes idle, its
 low-Vt switch opens first, the cascode charges to n through the lower switch and sits in triode with its
-channel formed, and about 10 ns later the lower switch opens too, so that the idle cascode's 4.8 pF of channel
-no longer loads n. A keeper (W 0.42 um, L 10 um) holds the idle cascode at n against leakage. When a path
+channel formed, and about 10 ns later at tt (later at ss_cold) the lower switch opens too, so that the idle
+cascode's channel, about 4.8 pF by hand, no longer loads n (gate waveforms from a scratch deck that steps the
+drivers' inputs, `signoff sim`, 2026-12-21). A keeper (W 0.42 um, L 10 um) holds the idle cascode at n against leakage. When a path
 turns on, both switches close within a nanosecond, and the cascode gives up part of its channel charge.
 Every segment change swaps one idle cascode for another, so the charge that vbc sees
 nearly cancels.
@@ -101,7 +103,7 @@ The reference is 4 fingers of the same finger, so the mirror ratio is exactly 10
 switch and replica cascode hold its drain at the level of n. Its mismatch is common to all 16 sources and
 sets the spread of the full-scale current, which is why the finger was scaled in W and L together from the
 first cut's W 14 um, L 1 um. The cascode bias vbc follows 0.3 V plus a unit cell's Vsg below vdd, from a
-5 uA copy through two source fingers, and comes down to 88 mV at ss_cold. vbc carries 200 pF of pfet gate to
+5 uA copy through two source fingers, and comes down to 88 mV at ss_cold (settle bench of the release run). vbc carries 200 pF of pfet gate to
 vdd.
 
 Each switch gate has its own inverter. The divider switches and the steering pairs turn on fast and off slowly,
@@ -336,7 +338,8 @@ crossings note has the tables.
 Carries and large steps
 -----------------------
 
-Within 25 ns of a carry the output does swing past the old code. At 511 to 512 the load current first dips by
+The figures in this section come from the settle and ramp benches of the release run, and the 10 ns from the
+scratch deck named above. Within 25 ns of a carry the output does swing past the old code. At 511 to 512 the load current first dips by
 up to 174 LSB for about 2 ns, and at 512 to 511 it first rises by up to 25 LSB above the old code. Both are
 over within about 4 ns. What follows is in the step's own direction. After 511 to 512 the out cascode that
 turns on gives up part of its channel charge, and after 512 to 511 the cascode that goes idle charges from n,

@@ -241,7 +241,7 @@ column gives what was built, which departs from the plan for R23 (see the design
      - Minor
      - The ramp stays trapezoidal, because Gear took 25 CPU-minutes at tt against 19. A copy at a fifth of
        the step moved no landing by more than 0.003 LSB at tt and ss_cold, and a Gear copy none by more
-       than 0.002 LSB at tt (hand runs of `signoff sim`, 2026-12-21).
+       than 0.002 LSB at tt (hand runs of `signoff sim`, 2026-12-21, on the matrix's first out switches of L 0.35 um).
      - ramp_rises, ramp_lands
    * - R29
      - CI fails under Debian's own python3, where pip is refused as externally managed.

@@ -151,7 +151,7 @@ Idle out switches leaked into out at 125 C
 
 The first repaired matrix used out and dump switches of 16 low-Vt cells of W 2 um, L 0.35 um. An idle one
 holds n, about 1.7 V at ff_hot, off out, and at 125 C it leaked 280 nA into out (a device run at ff_hot with its
-source at 1.68 V and its gate at 1.98 V). Code 0 read 1.9 uA, and the release run of that matrix met
+source at 1.68 V and its gate at 1.98 V). Code 0 read 1.9 uA (linearity bench at ff_hot in `signoff sim`), and the release run of that matrix met
 model_agreement at ff_hot with 0.0988 LSB against 0.1, because the leakage moves with V(out), which the block
 runs read into the branch currents and the model does not describe. The switches are now 24 cells of W 2 um,
 L 0.5 um, which drop 79 mV at 100 uA at ss_cold against 68 mV and leak 38 nA. Settling did not move by more

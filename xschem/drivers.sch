@@ -55,9 +55,9 @@ C {devices/lab_pin.sym} 380 -720 0 0 {name=l5 sig_type=std_logic lab=sel_out[15:
 C {devices/lab_pin.sym} 420 -750 0 1 {name=l6 sig_type=std_logic lab=gout[15:0]}
 C {devices/lab_pin.sym} 420 -720 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -690 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {out switch, 16 low-Vt cells (about 120 fF):
-pull-up W 1 L 0.15 opens it within a nanosecond,
-pull-down W 2 L 0.15 closes it in half that} 480 -840 0 0 0.25 0.25 {}
+T {out switch, 24 low-Vt cells of W 2 L 0.5 (about 230 fF):
+pull-up W 1 L 0.15 opens it in 1 ns at tt, 1.5 ns at ss_cold;
+pull-down W 2 L 0.15 closes it about as fast} 480 -840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -880 0 0 {name=MPLOWOUT[15:0]
 W=0.42
 L=4
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 920 -750 0 1 {name=l14 sig_type=std_logic lab=glo[15:0]}
 C {devices/lab_pin.sym} 920 -720 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -690 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {lower out switch (about 45 fF): weak pull-up W 0.42 L 4
-opens it about 10 ns after the out switch, once the idle
+opens it about 10 ns after the out switch at tt, once the idle
 cascode has charged from n; the fast pull-down closes
 it first, so n never floats} 980 -840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -880 0 0 {name=MPDIV[15:0]
@@ -134,8 +134,8 @@ C {devices/lab_pin.sym} 1380 -720 0 0 {name=l21 sig_type=std_logic lab=sel_div[1
 C {devices/lab_pin.sym} 1420 -750 0 1 {name=l22 sig_type=std_logic lab=gdiv[15:0]}
 C {devices/lab_pin.sym} 1420 -720 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -690 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {divider switch: fast fall, slow rise,
-so the new path is on before the old one opens} 1480 -840 0 0 0.25 0.25 {}
+T {divider switch: pull-down W 1 L 0.15 fast, pull-up W 0.42 L 0.5
+slow, so the new path is on before the old one opens} 1480 -840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -880 0 0 {name=MPDUMP[15:0]
 W=1
 L=0.15
@@ -246,7 +246,8 @@ C {devices/lab_pin.sym} 880 -220 0 0 {name=l45 sig_type=std_logic lab=bit_p[5:0]
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l46 sig_type=std_logic lab=gp[5:0]}
 C {devices/lab_pin.sym} 920 -220 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -190 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {steering pair, out side} 980 -340 0 0 0.25 0.25 {}
+T {steering pair, out side: sized as the divider switch's,
+so a branch's new side is on before the old one opens} 980 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -380 0 0 {name=MPGN[5:0]
 W=0.42
 L=0.5
@@ -283,4 +284,4 @@ C {devices/lab_pin.sym} 1380 -220 0 0 {name=l53 sig_type=std_logic lab=bit_n[5:0
 C {devices/lab_pin.sym} 1420 -250 0 1 {name=l54 sig_type=std_logic lab=gn[5:0]}
 C {devices/lab_pin.sym} 1420 -220 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -190 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {steering pair, dump side} 1480 -340 0 0 0.25 0.25 {}
+T {steering pair, dump side, as the out side} 1480 -340 0 0 0.25 0.25 {}

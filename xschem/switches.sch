@@ -58,7 +58,8 @@ C {devices/lab_pin.sym} 320 -730 0 1 {name=l8 sig_type=std_logic lab=os[15:0]}
 T {lower out switch, a copy of the divider switch, so n sees
 the same drop in every state. It opens after the out switch,
 once the idle cascode has charged from n, and then keeps the
-idle cascode's channel (about 4.8 pF) off n, which would slow n} 360 -830 0 0 0.25 0.25 {}
+idle cascode's channel off n (about 4.8 pF by hand, 576 um2 of
+gate), which would slow n} 360 -830 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -640 0 0 {name=MCO[15:0]
 W=3
 L=3

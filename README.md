@@ -71,8 +71,10 @@ miss (datasheet, Rows not met). `make crossings` met every row at the three cros
 `make seeds` ran the model over 300 fixed seeds at tt and ss_cold on the repaired matrix: every seed met the
 monotonic, dnl (and its stretch) and fullscale rows, and 98.3 % and 97.0 % met the model's INL stretch goal.
 `make fullscale-seeds` measured a full-scale sigma of 0.80 % at tt and 0.92 % at ss_cold over 100 seeds.
-CI took 24.2 minutes and 95.1 CPU-minutes on 8 cores (`.ci/run` on a clean clone, with an empty HOME and
-Debian's python3 first on PATH, 2026-12-21).
+CI took 24.2 minutes and 95.1 CPU-minutes on 8 cores in one run, and 31.0 minutes and 120.0 CPU-minutes in
+the next, with nothing else of ours running (`.ci/run` on clean clones, with an empty HOME and Debian's python3
+first on PATH, 2026-12-21). The second run's tree differed only in comments and documents, and its rows were
+identical, so the machine's speed varied; the 30-minute aim on 8 cores is met in one and missed in the other.
 
 `signoff/pending`, which CI prints, lists the rows not met and the parts not built. It is empty.
 

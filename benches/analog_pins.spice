@@ -7,4 +7,4 @@ xdut vdd 0 iref out dump
 + sel_dump_15 sel_dump_14 sel_dump_13 sel_dump_12 sel_dump_11 sel_dump_10 sel_dump_9 sel_dump_8
 + sel_dump_7 sel_dump_6 sel_dump_5 sel_dump_4 sel_dump_3 sel_dump_2 sel_dump_1 sel_dump_0
 + bit_p_5 bit_p_4 bit_p_3 bit_p_2 bit_p_1 bit_p_0 bit_n_5 bit_n_4 bit_n_3 bit_n_2 bit_n_1 bit_n_0
-+ rakmono_analog
++ range_n rakmono_analog

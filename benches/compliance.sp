@@ -3,7 +3,7 @@
 .include ../spice/rakmono.spice
 .include decoded.spice
 .include load.spice
-.param vdd=1.8
+.param vdd=1.8 range=0
 
 vvdd vdd 0 {vdd}
 vcode code 0 1023

@@ -1,5 +1,5 @@
 * Decoded driver inputs for the static benches: each line follows v(code) through 1 kOhm
-* A bench defines the node code (0 to 1023) and {vdd}.
+* A bench defines the node code (0 to 1023), {vdd} and {range}.
 
 * segment lines
 bsel_out_15 ssel_out_15 0 v = (v(code) > 1023.5) ? {vdd} : 0
@@ -124,3 +124,7 @@ bbit_p_0 sbit_p_0 0 v = (floor(v(code)/1+1e-3) - 2*floor(v(code)/2+1e-3) > 0.5) 
 rbit_p_0 sbit_p_0 bit_p_0 1k
 bbit_n_0 sbit_n_0 0 v = (floor(v(code)/1+1e-3) - 2*floor(v(code)/2+1e-3) > 0.5) ? 0 : {vdd}
 rbit_n_0 sbit_n_0 bit_n_0 1k
+
+* range, from the bench's parameter range (0 or 1)
+brange_n srange_n 0 v = ({range} > 0.5) ? 0 : {vdd}
+rrange_n srange_n range_n 1k

@@ -50,10 +50,11 @@ def code_source(bit):
 def transient_deck():
     stop = edges()[-1] + PERIOD + 10e-9
     lines = [common("rakmono ramp through the register at 20 MHz"), "vbench bench 0 {vdd}",
-             "xdut vdd 0 iref out dump clk rst_n " + " ".join(f"code_{bit}" for bit in range(9, -1, -1)) + " rakmono",
+             "xdut vdd 0 iref out dump clk rst_n " + " ".join(f"code_{bit}" for bit in range(9, -1, -1)) + " range rakmono",
              clock_source(), "vrst rst_src 0 pwl(0 0 0.2u 0 0.2001u {vdd})",
              "xbclk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_2",
-             "xbrst rst_src 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2"]
+             "xbrst rst_src 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2",
+             "vrange range_src 0 0", "xbrange range_src 0 0 bench bench range sky130_fd_sc_hd__buf_2"]
     for bit in range(10):
         lines += [code_source(bit), f"xb{bit} code{bit}_src 0 0 bench bench code_{bit} sky130_fd_sc_hd__buf_2"]
     # Trapezoidal: a copy at a fifth of the step moved no landing by more than 0.003 LSB at tt and ss_cold,
@@ -67,7 +68,7 @@ def transient_deck():
 
 def static_deck():
     lines = [common("rakmono ramp codes, DC sweep with the drivers' inputs forced"),
-             f".include {ROOT / 'benches/decoded.spice'}", f"vcode code 0 {FIRST}", ANALOG_PINS,
+             ".param range=0", f".include {ROOT / 'benches/decoded.spice'}", f"vcode code 0 {FIRST}", ANALOG_PINS,
              decks.STATIC_OPTIONS, ".control", "save i(vout)", *decks.SWEEP_MODE,
              f"dc vcode {FIRST} {LAST} 1", "let iout = i(vout)", "set wr_singlescale", "set wr_vecnames",
              "wrdata static.dat iout", ".endc", ".end"]

@@ -2,11 +2,11 @@
 
 .include ../spice/rakmono.spice
 .include load.spice
-.param vdd=1.8
+.param vdd=1.8 range=0
 
 vvdd vdd 0 {vdd}
 vbench bench 0 {vdd}
-xdut vdd 0 iref out dump clk rst_n code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 rakmono
+xdut vdd 0 iref out dump clk rst_n code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0 range rakmono
 
 viref iref iref_sink 0
 iref iref_sink 0 10u
@@ -39,6 +39,8 @@ xb3 low_src 0 0 bench bench code_3 sky130_fd_sc_hd__buf_2
 xb2 low_src 0 0 bench bench code_2 sky130_fd_sc_hd__buf_2
 xb1 low_src 0 0 bench bench code_1 sky130_fd_sc_hd__buf_2
 xb0 low_src 0 0 bench bench code_0 sky130_fd_sc_hd__buf_2
+vrange range_src 0 {range*vdd}
+xbrange range_src 0 0 bench bench range sky130_fd_sc_hd__buf_2
 
 * landing one code twice (511) shows the tolerance
 * Gear, because trapezoidal steps of 2 to 3 ns rang by +-1.5 LSB from point to point after the carry

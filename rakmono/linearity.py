@@ -12,8 +12,11 @@ SEGMENT = 64
 FULLSCALE_GAIN = 159.84375
 
 
-def measure(current, reference):
-    """Return the linearity figures of a sweep's output and reference currents."""
+def measure(current, reference, gain=FULLSCALE_GAIN):
+    """Return the linearity figures of a sweep's output and reference currents.
+
+    gain is the code-1023 current over the reference current: 159.84375 in range 0, half of it in range 1.
+    """
     top = CODES - 1
     lsb = (current[top] - current[0]) / top
     if lsb <= 0:
@@ -39,7 +42,7 @@ def measure(current, reference):
         "worst_inl_code": int(np.argmax(np.abs(inl))),
         "max_carry_dnl_lsb": np.abs(dnl[carries - 1]).max(),
         "negative_steps": int(np.count_nonzero(step < 0)),
-        "fullscale_error_pct": (current[top] / (FULLSCALE_GAIN * reference[top]) - 1) * 100,
+        "fullscale_error_pct": (current[top] / (gain * reference[top]) - 1) * 100,
         "iref_ua": reference[top] * 1e6,
         "lsb_na": lsb * 1e9,
     }
@@ -48,11 +51,12 @@ def measure(current, reference):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sweep", help="wrdata file: code, output current, reference current")
+    parser.add_argument("--range", type=int, choices=(0, 1), default=0, help="full-scale range of the sweep")
     args = parser.parse_args(argv)
 
     try:
         _, current, reference = read_sweep(args.sweep, 3, 0, CODES - 1)
-        result = measure(current, reference)
+        result = measure(current, reference, FULLSCALE_GAIN / (1 + args.range))
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -44,6 +44,19 @@ def test_fullscale_error_sign_and_size(cli, tmp_path, gain, error, lsb):
     assert run.figures["max_dnl_lsb"] == pytest.approx(0, abs=1e-4)
 
 
+@pytest.mark.parametrize("gain, range_, error", [(0.5, 1, 0.0), (1.0, 1, 100.0), (0.51, 1, 2.0), (0.5, 0, -50.0)])
+def test_fullscale_error_by_range(cli, tmp_path, gain, range_, error):
+    # range 1 holds code 1023 to half of range 0's gain over the reference
+    run = cli("linearity", sweep(tmp_path, gain=gain), "--range", str(range_))
+    assert run.returncode == 0, run.stderr
+    assert run.figures["fullscale_error_pct"] == pytest.approx(error, abs=1e-4)
+
+
+def test_unknown_range_fails(cli, tmp_path):
+    run = cli("linearity", sweep(tmp_path), "--range", "2")
+    assert run.returncode != 0
+
+
 @pytest.mark.parametrize("bow", [3.0, -3.0])
 def test_inl_bow(cli, tmp_path, bow):
     run = cli("linearity", sweep(tmp_path, bow=bow))

@@ -64,9 +64,9 @@ proc place {cell x y orient} {
 }
 
 # Floor plan of the main array
-#   8 x 8 quarters of 10 fingers, a centre column of finger pairs (reference in rows 3 and 4),
-#   a dummy row above and below, a dummy pair column at each side, the divider in a band across
-#   the centre. Bottom rows are the top rows mirrored in y.
+#   8 x 8 quarters of 10 fingers, a centre column of finger pairs (reference group A in rows 3
+#   and 4, group B in rows 2 and 5), a dummy row above and below, a dummy pair column at each
+#   side, the divider in a band across the centre. Bottom rows are the top rows mirrored in y.
 set pitch_x 24.5          ;# quarter 23.55 um wide, 1.3 um between diffusions
 set pitch_y 16.0          ;# quarter 14.8 um tall, gap holds the vbp line and an n-tap strip
 set row3_y 21.0           ;# clears the divider band and its n-tap strip
@@ -151,8 +151,15 @@ proc tap_strip {y} {
     foreach side {-1 1} {rect locali [expr {$side*($x-0.3)}] [expr {$y-0.085}] [expr {$side*$::ring_x}] [expr {$y+0.085}]}
 }
 
+# reference groups: rows of their pairs, and the x of their drain track
+set reference {A {3 4} 0 B {2 5} 1.0}
+foreach {group members x} $reference {
+    foreach r $members {set ref_group($r) $group}
+    set ref_x($group) $x
+    set ref_fingers($group) 0
+}
+
 # Main array
-set ref_fingers 0
 set dummy_fingers 0
 foreach row $rows {
     lassign $row name yc flip active
@@ -181,21 +188,23 @@ foreach row $rows {
         incr dummy_fingers 2
     }
 
-    # centre column: reference pair in rows 3 and 4, dummies elsewhere
+    # centre column: reference pairs, dummies elsewhere
     place $pair 0 $yc $orient
-    if {$name eq "3" || $name eq "4"} {
+    if {[info exists ref_group($name)]} {
+        set group $ref_group($name)
+        set x $ref_x($group)
         gate_bar 0 2 $yc $flip
-        foreach x {-1.145 1.145} {via1 $x [ry $yc $flip [mid $vbp_line]]}
+        foreach g {-1.145 1.145} {via1 $g [ry $yc $flip [mid $vbp_line]]}
         foreach s [stripes 0 2] k {0 1 2} {
             if {$k == 1} {
                 via1 $s [ry $yc $flip $drain_y]
-                rect metal2 -0.6 [ry $yc $flip [expr {$drain_y-0.4}]] 0.6 [ry $yc $flip [expr {$drain_y+0.4}]]
-                via2 0 [ry $yc $flip $drain_y]
+                rect metal2 -0.6 [ry $yc $flip [expr {$drain_y-0.4}]] [expr {max(0.6, $x+0.25)}] [ry $yc $flip [expr {$drain_y+0.4}]]
+                via2 $x [ry $yc $flip $drain_y]
             } else {
                 foreach line $vdd_lines {via1 $s [ry $yc $flip [mid $line]] 0.58}
             }
         }
-        incr ref_fingers 2
+        incr ref_fingers($group) 2
     } else {
         dummy_device 0 2 $yc $flip
         incr dummy_fingers 2
@@ -244,7 +253,12 @@ for {set i 0} {$i < 16} {incr i} {
         via3 $x $y
     }
 }
-rect metal3 -0.25 $track_bottom 0.25 [expr {$row3_y - 0.1}]
+
+# reference drains: group A's track at x 0, group B's beside it up to row 2
+foreach {group members x} $reference {
+    set top [expr {$row3_y + (3 - [lindex $members 0])*$pitch_y - 0.1}]
+    rect metal3 [expr {$x-0.25}] $track_bottom [expr {$x+0.25}] $top
+}
 
 # Divider: two rows of 32 units across the centre, the lower row the upper turned by 180 degrees.
 # Units j, 31-j of both rows form a group whose centroid is the array centre. Groups go to the
@@ -361,14 +375,17 @@ foreach x $gaps {
 }
 
 # vdd plate on metal4, fed along its top edge, where its pin lies.
-# Drop between the reference and any main device at 1.6 mA, for a budget of 0.3 mV:
+# Drop between the reference and any main device, estimated by hand, for a budget of 0.3 mV:
 #   The plate is 217 um by 188 um at 0.047 ohm/sq and the current is drawn evenly over it, which
-#   gives a scale of 1.6 mA x 0.047 x 188 / 217 = 65 uV. The centre sits 3/8 of it (25 uV) below
-#   the fed edge and the far edge 1/2 of it (33 uV), so the reference is within 25 uV of every row.
+#   at 1.6 mA gives a scale of 1.6 mA x 0.047 x 188 / 217 = 65 uV. The centre sits 3/8 of it (25 uV)
+#   below the fed edge and the far edge 1/2 of it (33 uV). Each reference group's two pairs are
+#   mirror images about the centre, so either group sits within 25 uV of every row.
 #   A quarter's 25 uA crosses two pads of about 220 via3 and 70 via2 cuts (under 0.05 ohm, 1 uV)
-#   and 24 via1 cuts of 4.5 ohm (0.19 ohm, 5 uV). A reference pair's 5 uA crosses 8 via1 cuts
-#   (0.56 ohm, 3 uV), and the metal2 lines from the pads add under 2 uV.
-#   Worst difference: about 30 uV.
+#   and 24 via1 cuts of 4.5 ohm (0.19 ohm, 5 uV). A reference pair carries 5 uA in range 0 and
+#   2.5 uA in range 1, in both groups, across 8 via1 cuts (0.56 ohm, 3 uV), and the metal2 lines
+#   from the pads add under 2 uV.
+#   Range 1 halves every current and so every term.
+#   Worst difference, by hand: about 30 uV in range 0 and 15 uV in range 1.
 rect metal4 [expr {-$ring_x-1.0}] [expr {-$ring_y-0.9}] [expr {$ring_x+1.0}] [expr {$ring_y+0.9}]
 
 # vbp straps joining the rows' gate lines at both sides
@@ -380,13 +397,18 @@ foreach side {-1 1} {
 # ports
 pin vdd metal4 [expr {-$ring_x-1.0}] $ring_y [expr {$ring_x+1.0}] [expr {$ring_y+0.9}] 1
 pin vbp metal3 [expr {$ring_x+2.7}] [expr {$vbp_top-1}] [expr {$ring_x+3.3}] $vbp_top 2
-pin ref metal3 -0.25 $track_bottom 0.25 [expr {$track_bottom+1}] 3
+set index 3
+foreach {group members x} $reference name {ref refb} {
+    pin $name metal3 [expr {$x-0.25}] $track_bottom [expr {$x+0.25}] [expr {$track_bottom+1}] $index
+    incr index
+}
 for {set i 15} {$i >= 0} {incr i -1} {
     set y [expr {$bus_y0 - $i*$bus_pitch}]
-    pin "n\[$i\]" metal4 [expr {-$bus_x}] [expr {$y-0.3}] [expr {-$bus_x+1}] [expr {$y+0.3}] [expr {19-$i}]
+    pin "n\[$i\]" metal4 [expr {-$bus_x}] [expr {$y-0.3}] [expr {-$bus_x+1}] [expr {$y+0.3}] $index
+    incr index
 }
-pin vbc metal2 [expr {$line_end-1}] [expr {-($unit_y+1.98)}] $line_end [expr {-($unit_y+1.48)}] 20
-set index 21
+pin vbc metal2 [expr {$line_end-1}] [expr {-($unit_y+1.98)}] $line_end [expr {-($unit_y+1.48)}] $index
+incr index
 foreach name $lines {
     set y [line_y $name]
     pin $name metal2 [expr {$line_end-1}] [expr {$y-0.2}] $line_end [expr {$y+0.2}] $index
@@ -400,7 +422,10 @@ foreach {branch count} {b5 32 b4 16 b3 8 b2 4 b1 2 b0 1 bt 1} {
 for {set i 0} {$i < 16} {incr i} {
     if {[llength $quarters($i)] != 4} {error "source $i has [llength $quarters($i)] quarters"}
 }
-puts "core: reference fingers $ref_fingers, dummy fingers $dummy_fingers, divider units $unit_count, unit dummies $unit_dummies"
+foreach group {A B} {
+    if {$ref_fingers($group) != 4} {error "reference group $group has $ref_fingers($group) fingers"}
+}
+puts "core: reference fingers $ref_fingers(A) and $ref_fingers(B), dummy fingers $dummy_fingers, divider units $unit_count, unit dummies $unit_dummies"
 
 select top cell
 lassign [box values] x1 y1 x2 y2

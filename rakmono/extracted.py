@@ -76,6 +76,13 @@ def merge(lines):
         group = groups[key]
         model, gate, bulk, _, width, length = key
         count = group["count"]
+
+        # Magic may list a group's first finger with its source first; the terminal on the bulk net is
+        # written as the source, so that a group reads as its schematic device does
+        if group["drain"] == bulk and group["source"] != bulk:
+            group["drain"], group["source"] = group["source"], group["drain"]
+            areas = group["areas"]
+            areas["ad"], areas["as"], areas["pd"], areas["ps"] = areas["as"], areas["ad"], areas["ps"], areas["pd"]
         areas = " ".join(f"{area}={group['areas'][area] / count:.9g}" for area in AREAS)
         copies = f" mult={count} m={count}" if count > 1 else ""
         output[group["at"]] = (f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model} "

@@ -41,6 +41,20 @@ def test_swapped_finger_gives_its_drain_area_to_the_source_side():
     assert float(values["ps"]) == pytest.approx((15 + 17 + 15) / 3)
 
 
+def test_group_listed_source_first_is_written_with_its_source_on_the_bulk_net():
+    lines = NETLIST.splitlines()
+    lines[2:2] = ["X7 vdd vbp refb vdd sky130_fd_pr__pfet_01v8 ad=3 pd=15 as=2 ps=14 w=14 l=2",
+                  "X8 refb vbp vdd vdd sky130_fd_pr__pfet_01v8 ad=2 pd=14 as=5 ps=17 w=14 l=2"]
+    fields = devices(merge(lines))["X7"].split()
+    assert fields[1:5] == ["refb", "vbp", "vdd", "vdd"]
+    values = dict(field.split("=") for field in fields[6:])
+    assert float(values["ad"]) == pytest.approx(2.0)
+    assert float(values["as"]) == pytest.approx(4.0)
+    assert float(values["pd"]) == pytest.approx(14.0)
+    assert float(values["ps"]) == pytest.approx(16.0)
+    assert "mult=2" in fields
+
+
 def test_other_drain_or_length_stays_apart():
     merged = devices(merge(NETLIST.splitlines()))
     assert "mult" not in merged["X2"] and "mult" not in merged["X3"]

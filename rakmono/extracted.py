@@ -77,8 +77,8 @@ def merge(lines):
         model, gate, bulk, _, width, length = key
         count = group["count"]
 
-        # Magic may list a group's first finger with its source first; the terminal on the bulk net is
-        # written as the source, so that a group reads as its schematic device does
+        # Magic may list a group's first finger source first. The terminal on the bulk net is written
+        # as the source, so the group reads as its schematic device does.
         if group["drain"] == bulk and group["source"] != bulk:
             group["drain"], group["source"] = group["source"], group["drain"]
             areas = group["areas"]

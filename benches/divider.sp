@@ -9,10 +9,11 @@ vvdd vdd 0 {vdd}
 iref iref 0 10u
 rref iref 0 100meg
 cref iref 0 0.5p
-xref vdd 0 iref vbc ref refmirror
+* range 0: range_n high, so group B's replica switch is open
+vrange_n range_n 0 {vdd}
+xref vdd 0 iref vbc ref refb range_n refmirror
 
 * source 7 feeds div, the other fifteen sit at the cascodes' level
-* refb has nothing else on it, so reference group B carries no current, as in range 0
 xcore vdd iref ref refb rest rest rest rest rest rest rest rest div rest rest rest rest rest rest rest
 + vbc div b5 b4 b3 b2 b1 b0 bt core
 vrest rest 0 {vdd-0.3}

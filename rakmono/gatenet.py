@@ -145,9 +145,13 @@ def convert(path, kit_pins):
         instances.claim(instance, f"instance '{name}'")
 
         connections = field(cell, "connections", dict, place)
-        for pin, bits in connections.items():
+        for pin in connections:
             if pin not in kit_pins[kind]:
                 raise GatenetError(f"{place}: cell '{kind}' has no pin {pin}")
+
+        # A pin written empty, as in .Q(), is read back with no bits and counts as unconnected
+        connections = {pin: bits for pin, bits in connections.items() if bits != []}
+        for pin, bits in connections.items():
             if pin in POWER_PINS:
                 raise GatenetError(f"{place}: supply pin {pin} is connected in the netlist; "
                                    "only netlists without power pins are handled")

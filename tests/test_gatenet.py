@@ -22,6 +22,8 @@ SMALL_INSTANCES = {
     "X_5_": ("sky130_fd_sc_hd__dfrtp_1", {"CLK": "clk", "D": "vss", "RESET_B": "vdd", "Q": "q_0"}),
     "X_6_": ("sky130_fd_sc_hd__conb_1", {"HI": "open__6__HI", "LO": "low"}),
     "X_7_": ("sky130_fd_sc_hd__a21oi_1", {"A1": "low", "A2": "d_1", "B1": "_0_", "Y": "_2_"}),
+    "X_8_": ("sky130_fd_sc_hd__dfrbp_1",
+             {"CLK": "clk", "D": "d_0", "RESET_B": "rst_n", "Q": "open__8__Q", "Q_N": "held_n"}),
 }
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
@@ -76,7 +78,7 @@ def test_small_netlist_pin_by_pin(tmp_path, kit, small_json):
     lines = [line for line in output.read_text().splitlines() if line and not line.startswith("*")]
 
     assert lines[0].split() == [".subckt", "gatenet_small", "vdd", "vss", "clk", "rst_n", "d_1", "d_0",
-                                "q_1", "q_0", "q_n", "tie_high", "copy"]
+                                "q_1", "q_0", "q_n", "tie_high", "copy", "held_n"]
     assert lines[-1] == ".ends gatenet_small"
 
     instances = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("X")}
@@ -117,6 +119,10 @@ def undefined_bit(module):
     module["cells"]["_3_"]["connections"]["A"] = ["x"]
 
 
+def empty_pin_d(module):
+    module["cells"]["_8_"]["connections"]["D"] = []
+
+
 @pytest.mark.parametrize("edit, message", [
     (set_type("nokit_nand2_1"), "instance '_3_': unknown cell 'nokit_nand2_1'"),
     (set_type("sky130_fd_sc_hd__nokit_1"), "'sky130_fd_sc_hd__nokit_1' is not defined in the kit"),
@@ -124,6 +130,7 @@ def undefined_bit(module):
     (rename_pin_y, "instance 'u_inv[0].cell': cell 'sky130_fd_sc_hd__inv_1' has no pin Z"),
     (drop_connections, "instance '_3_': 'connections' is missing"),
     (undefined_bit, "pin A is on bit 'x', which is no net or constant"),
+    (empty_pin_d, "pin D of 'sky130_fd_sc_hd__dfrbp_1' is not connected"),
 ])
 def test_bad_netlist_fails(tmp_path, small_json, edit, message):
     design = json.loads(small_json.read_text())

@@ -1,6 +1,6 @@
 /* Structural netlist in the form Yosys writes, for the gate netlist converter */
 
-module gatenet_small(clk, rst_n, d, q, q_n, tie_high, copy);
+module gatenet_small(clk, rst_n, d, q, q_n, tie_high, copy, held_n);
   input clk;
   wire clk;
   input rst_n;
@@ -15,6 +15,8 @@ module gatenet_small(clk, rst_n, d, q, q_n, tie_high, copy);
   wire tie_high;
   output copy;
   wire copy;
+  output held_n;
+  wire held_n;
   wire _0_;
   wire _1_;
   wire both;
@@ -54,5 +56,12 @@ module gatenet_small(clk, rst_n, d, q, q_n, tie_high, copy);
     .A2(d[1]),
     .B1(both),
     .Y(_2_)
+  );
+  sky130_fd_sc_hd__dfrbp_1 _8_ (
+    .CLK(clk),
+    .D(d[0]),
+    .RESET_B(rst_n),
+    .Q(),
+    .Q_N(held_n)
   );
 endmodule

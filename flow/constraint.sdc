@@ -6,7 +6,7 @@ set_clock_uncertainty 0.25 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set inputs [get_ports {code[*] rst_n}]
+set inputs [get_ports {code[*] range rst_n}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.02 $outputs

@@ -1,17 +1,20 @@
 // Segment decoder and input register of the rakmono DAC.
 // The top four code bits pick the segment k: unit sources below k go to the output, source k feeds
 // the binary divider and the sources above k go to the dump node. The six low bits steer the divider.
-// Every decoded line is registered on the rising clock edge, so decoder glitches never reach the
-// analog switches, and an asynchronous reset puts the register at the decoded state of code 0.
+// Every decoded line and the range bit are registered on the rising clock edge, so decoder glitches
+// never reach the analog switches and a range change lands on a clock edge. An asynchronous reset
+// puts the register at the decoded state of code 0 in range 0.
 module rakmono_logic (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [9:0]  code,
+    input  logic        range,
     output logic [15:0] sel_out,
     output logic [15:0] sel_div,
     output logic [15:0] sel_dump,
     output logic [5:0]  bit_p,
-    output logic [5:0]  bit_n
+    output logic [5:0]  bit_n,
+    output logic        range_n
 );
 
     localparam logic [15:0] DivAtReset  = 16'h0001;
@@ -55,5 +58,15 @@ module rakmono_logic (
             .Q_N     (bit_n[b])
         );
     end
+
+    // Range register. Only Q_N leaves the block, as range_n, because the switches that add the second
+    // group of reference fingers are PMOS and must be on in range 1.
+    sky130_fd_sc_hd__dfrbp_1 range_flop (
+        .CLK     (clk),
+        .D       (range),
+        .RESET_B (rst_n),
+        .Q       (),
+        .Q_N     (range_n)
+    );
 
 endmodule

@@ -56,8 +56,8 @@ awk -v logfile="$log" '
                 delays++
             }
         }
-        if (delays != 16 || !("vdd_current" in value)) {
-            print "logic_smoke.sh: " delays " of 16 delays, or the current, missing in " logfile > "/dev/stderr"; exit 1
+        if (delays != 17 || !("vdd_current" in value)) {
+            print "logic_smoke.sh: " delays " of 17 delays, or the current, missing in " logfile > "/dev/stderr"; exit 1
         }
         current = -value["vdd_current"] * 1e6
         printf "level_errors = %d\n", errors

@@ -40,10 +40,14 @@ Ports
      - register clock, 20 MHz
    * - rst_n
      - input
-     - active-low asynchronous reset to code 0
+     - active-low asynchronous reset to code 0 and range 0
    * - code[9:0]
      - input
      - DAC code, decoded and then registered on the rising edge of clk
+   * - range
+     - input
+     - full-scale range, registered with code: 0 gives 1598.4 uA at code 1023 (LSB 1.5625 uA), 1 gives 799.2 uA
+       (LSB 0.78125 uA); rst_n clears it to 0
 
 Normal operation
 ----------------

@@ -17,6 +17,7 @@ L 4 0 170 0 190 {}
 L 4 -180 -140 -160 -140 {}
 L 4 160 -40 180 -40 {}
 L 4 160 40 180 40 {}
+L 4 -180 -120 -160 -120 {}
 L 4 -180 -100 -160 -100 {}
 L 4 -180 -80 -160 -80 {}
 L 4 -180 -40 -160 -40 {}
@@ -46,12 +47,14 @@ B 5 -182.5 77.5 -177.5 82.5 {name=code_3 dir=in}
 B 5 -182.5 97.5 -177.5 102.5 {name=code_2 dir=in}
 B 5 -182.5 117.5 -177.5 122.5 {name=code_1 dir=in}
 B 5 -182.5 137.5 -177.5 142.5 {name=code_0 dir=in}
+B 5 -182.5 -122.5 -177.5 -117.5 {name=range dir=in}
 T {@symname} 0 -120 0 0 0.4 0.4 {hcenter=true}
 T {10-bit current-output DAC} 0 -85 0 0 0.2 0.2 {hcenter=true}
 T {@name} 165 -195 0 0 0.2 0.2 {}
 T {vdd} 0 -165 0 0 0.2 0.2 {hcenter=true}
 T {vss} 0 150 0 0 0.2 0.2 {hcenter=true}
 T {iref} -155 -146 0 0 0.2 0.2 {}
+T {range} -155 -126 0 0 0.2 0.2 {}
 T {clk} -155 -106 0 0 0.2 0.2 {}
 T {rst_n} -155 -86 0 0 0.2 0.2 {}
 T {code_9} -155 -46 0 0 0.2 0.2 {}

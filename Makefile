@@ -91,10 +91,12 @@ signoff: all
 	signoff run signoff/core.toml
 	signoff run signoff/rakmono.toml
 
-# crossings of the specification's ranges, with tt beside them, outside CI
+# crossings of the specification's ranges, with tt beside them, outside CI; range 1's shortest benches too
 CROSSING_CORNERS := tt ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
-CROSSING_BENCHES := settle linearity compliance
-CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log))
+CROSSING_BENCHES := settle linearity compliance range_step
+CROSSING_BENCHES_RANGE1 := settle linearity fullscale
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.range0.log)) \
+	$(foreach bench,$(CROSSING_BENCHES_RANGE1),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.range1.log))
 JOBS ?= 3
 
 crossings: all
@@ -104,30 +106,35 @@ crossings: all
 	grep -H -e ' = ' -e 'cpu_seconds' -e 'exit_status' -e 'stepping' $(CROSSING_LOGS); \
 	exit $$status
 
-# one bench at one corner, its CPU time from the rusage of signoff and ngspice
+# one bench at one corner and range, its CPU time from the rusage of signoff and ngspice
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	condition=$(if $(filter range1,$(word 3,$(subst ., ,$*))),--at range=1); \
 	/usr/bin/time -f 'cpu_seconds = %U %S' -o $@.time \
-		signoff sim studies/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+		signoff sim studies/crossings.toml $$bench --corner $$corner --samples 0 -j 1 $$condition \
 		--out build/crossings/$* > $@.part 2>&1; \
 	status=$$?; \
 	cat $@.time >> $@.part; echo "exit_status = $$status" >> $@.part; \
 	grep -h -c -i 'stepping' build/crossings/$*/spec/*/*/run.log | sed 's/^/stepping_notes = /' >> $@.part || true; \
 	mv $@.part $@; exit $$status
 
-# code-1023 error over fixed seeds at tt and ss_cold, and without mismatch, outside CI
+# code-1023 error over fixed seeds at tt and ss_cold, and without mismatch, in both ranges, outside CI
 fullscale-seeds: all
 	rm -rf build/fullscale_seeds
 	mkdir -p build/fullscale_seeds
-	/usr/bin/time -f 'cpu_seconds = %U %S' -o build/fullscale_seeds/nominal.time \
-		signoff sim studies/fullscale_seeds.toml fullscale --corner tt,ss_cold --samples 0 -j 1 \
-		--out build/fullscale_seeds/nominal > build/fullscale_seeds/nominal.log 2>&1; \
-	status=$$?; cat build/fullscale_seeds/nominal.log build/fullscale_seeds/nominal.time; exit $$status
-	/usr/bin/time -f 'cpu_seconds = %U %S' -o build/fullscale_seeds/seeds.time \
-		signoff sim studies/fullscale_seeds.toml fullscale --samples 100 -j $(JOBS) \
-		--out build/fullscale_seeds/seeds > build/fullscale_seeds/seeds.log 2>&1; \
-	status=$$?; cat build/fullscale_seeds/seeds.log build/fullscale_seeds/seeds.time; exit $$status
+	for range in 0 1; do \
+		/usr/bin/time -f 'cpu_seconds = %U %S' -o build/fullscale_seeds/nominal$$range.time \
+			signoff sim studies/fullscale_seeds.toml fullscale --corner tt,ss_cold --samples 0 -j 1 $$condition \
+			--out build/fullscale_seeds/nominal$$range > build/fullscale_seeds/nominal$$range.log 2>&1; \
+		status=$$?; cat build/fullscale_seeds/nominal$$range.log build/fullscale_seeds/nominal$$range.time; \
+		[ $$status -eq 0 ] || exit $$status; \
+		/usr/bin/time -f 'cpu_seconds = %U %S' -o build/fullscale_seeds/seeds$$range.time \
+			signoff sim studies/fullscale_seeds.toml fullscale --samples 100 -j $(JOBS) --at range=$$range \
+			--out build/fullscale_seeds/seeds$$range > build/fullscale_seeds/seeds$$range.log 2>&1; \
+		status=$$?; cat build/fullscale_seeds/seeds$$range.log build/fullscale_seeds/seeds$$range.time; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
 
 # the model's linearity over fixed seeds at tt and ss_cold, block runs and model sweep only, outside CI
 SEEDS ?= 300

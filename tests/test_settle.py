@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 LSB = 1.5625e-6
-# clock edges and end of run as in benches/settle.sp; codes 0, 1023, 511, 512, 511
+# clock edges and end of run of a settle deck with 1 us holds; codes 0, 1023, 511, 512, 511
 EDGES = np.array([0.5, 1.52, 2.54, 3.56, 4.58]) * 1e-6
 END = 5.6e-6
 CODES = (0, 1023, 511, 512, 511)

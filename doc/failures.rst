@@ -156,3 +156,26 @@ model_agreement at ff_hot with 0.0988 LSB against 0.1, because the leakage moves
 runs read into the branch currents and the model does not describe. The switches are now 24 cells of W 2 um,
 L 0.5 um, which drop 79 mV at 100 uA at ss_cold against 68 mV and leak 38 nA. Settling did not move by more
 than 0.7 ns at any corner (settle bench in `signoff sim` on a copy of each matrix).
+
+The reference drain sat 6 to 8 mV above n
+-----------------------------------------
+
+An operating point at code 512 put the reference's drain 6.8 mV above every n at tt, 5.9 mV at ss_cold and
+8.1 mV at ff_hot, where the replica path should hold it within about a millivolt (op deck through `signoff
+sim` on the schematic leaves, both ranges). The replica cascode was 6 divider cells at 10 uA, 1.67 uA a cell
+against the cascodes' 1.5625 uA, and a cell 7 % denser needs about 7 mV more Vsg at 0.2 V overdrive. Group B's
+replica, built the same way, repeated it in range 1 (4.3 to 6.3 mV). Each replica cascode is now 6 cells and
+two strings of 5 cells in series, 6.4 cells, which left 1.3 to 2.1 mV. The rest was the replica switch, one
+finger of W 2.4 um against the source switch's fingers of 6 um, and W 2.6 um brought every n within 0.8 mV of
+the reference drain at the three corners in both ranges.
+
+Range 1's carry read as no step after the drop from 1023
+--------------------------------------------------------
+
+The first settle runs in range 1 gave no carry figure at tt and ff_hot, because 511 to 512 rose by 0.48 and
+-0.04 LSB between the held values (settle bench at range 1 on the schematic leaves). The code 511 was held
+1 us after the drop from 1023, and the tail of that drop, which the idle cascodes' keepers and vbc's slow
+recovery leave, was still 0.5 LSB of range 1 above the final value at tt and 1.1 LSB at ff_hot, falling through
+the carry's own hold. In range 0 the same tail is half as large in LSB. The bench now holds 511 for 8 us, after
+which the carries read 16.8 and 20.8 ns at tt and 15.5 and 23.3 ns at ff_hot in range 1, and 12.3 and 18.2 ns
+at ff_hot in range 0 (same runs). The tail itself is the large-step repair's to remove.

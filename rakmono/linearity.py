@@ -51,7 +51,8 @@ def measure(current, reference, gain=FULLSCALE_GAIN):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("sweep", help="wrdata file: code, output current, reference current")
-    parser.add_argument("--range", type=int, choices=(0, 1), default=0, help="full-scale range of the sweep")
+    parser.add_argument("--range", type=float, choices=(0, 1), default=0,
+                        help="full-scale range of the sweep, 0 or 1 (signoff passes 1.0)")
     args = parser.parse_args(argv)
 
     try:

@@ -12,10 +12,10 @@ T {two more source fingers keep the vbc
 generator at 5 uA at range 1's 1.25 uA a finger;
 switched at vdd, where its gate has full drive,
 W 2 for a few mV at 2.5 uA} 2880 -640 0 0 0.25 0.25 {}
-T {three more replica cells keep the generator's
-density at the cascodes' in range 1 (0.83 against
-0.78 uA a cell, as 1.67 against 1.56 in range 0);
-switched at vs, 4 um for under 1 mV at 2.5 uA} 3280 -640 0 0 0.25 0.25 {}
+T {the generator keeps its 3 cells in range 1,
+so vbc sits at one level in both ranges and need
+not move at a range change; the cascodes' sources
+then sit lower in range 1, as main-device headroom} 3280 -640 0 0 0.25 0.25 {}
 T {Bias mirror} -300 -760 0 0 0.5 0.5 {}
 T {vbp decoupling
 1.8 pF} 110 -510 0 0 0.25 0.25 {}
@@ -293,42 +293,6 @@ C {devices/lab_pin.sym} 2820 -470 0 1 {name=lr13 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 2820 -410 0 1 {name=lr14 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2780 -440 0 0 {name=lr15 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 2820 -440 0 1 {name=lr16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -560 0 0 {name=MSV
-W=4
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 -590 0 1 {name=lr17 sig_type=std_logic lab=vs}
-C {devices/lab_pin.sym} 3220 -530 0 1 {name=lr18 sig_type=std_logic lab=sv}
-C {devices/lab_pin.sym} 3180 -560 0 0 {name=lr19 sig_type=std_logic lab=range_n}
-C {devices/lab_pin.sym} 3220 -560 0 1 {name=lr20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -440 0 0 {name=MVB
-W=3
-L=3
-nf=1
-mult=3
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 -470 0 1 {name=lr21 sig_type=std_logic lab=sv}
-C {devices/lab_pin.sym} 3220 -410 0 1 {name=lr22 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 3180 -440 0 0 {name=lr23 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 3220 -440 0 1 {name=lr24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 480 100 0 0 {name=MRTA0
 W=3
 L=3

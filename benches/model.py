@@ -1,5 +1,5 @@
 """Model bench: block runs for the Verilog-A model's parameters, its 1024-code sweep, the transistor sweep, and
-the carries 511 to 512 and back of the transistors and of the model."""
+the carries 511 to 512 and back of the transistors and of the model, in the range that signoff sets."""
 
 import argparse
 import os
@@ -49,8 +49,22 @@ CARRY_BIT = f"code_{(CARRY ^ (CARRY - 1)).bit_length() - 1}"
 DRAIN_CURRENT = "i(v.xload.vdrain)"
 
 
-def circuit(title, drive):
-    """Return the transistor netlist with the bench's drive.
+def bench_range():
+    """Return the full-scale range of this run: SIGNOFF_RANGE, or 0 where signoff sets none."""
+    word = os.environ.get("SIGNOFF_RANGE")
+    if word is None:
+        return 0
+    try:
+        value = float(word)
+    except ValueError:
+        value = None
+    if value not in (0, 1):
+        raise DataError(f"SIGNOFF_RANGE is {word!r}, expected 0 or 1")
+    return int(value)
+
+
+def circuit(title, drive, rng):
+    """Return the transistor netlist with the bench's drive, in range rng.
 
     The block runs, the step run, the carry run and the transistor sweep all include exactly these
     devices in this order, xdut and then xload, so that a seed gives every device the same mismatch
@@ -58,28 +72,32 @@ def circuit(title, drive):
     or added a kit device, would give the model's parameters, its time constants and the transistors'
     carries from a different DAC than the transistor sweep it is held against. Only voltage sources,
     resistors and behavioural drives differ between them, and those draw nothing.
-    We checked this at tt, seed 1, by hand: the block runs' code-1023 state and the sweep's code
-    1023 gave 1.5894473468 mA both, while the block runs with seed 2 gave 1.5996 mA. The bench
-    prints that difference on every run as draw_check_na.
+    At tt, seed 1, the block runs' code-1023 state and the sweep's code 1023 gave 1.5894473468 mA both,
+    while the block runs with seed 2 gave 1.5996 mA. The bench prints that difference on every run as
+    draw_check_na. The range is one more drive, so it changes no draw.
     """
-    return "\n".join([f"* {title}", *decks.includes(), *decks.BENCH_SOURCES, drive, ANALOG_PINS,
-                      "xload load 0 driver_load", ""])
+    return "\n".join([f"* {title}", *decks.includes(), f".param range={rng}", *decks.BENCH_SOURCES, drive,
+                      ANALOG_PINS, "xload load 0 driver_load", ""])
 
 
 def state_drive(vdd):
-    """Return driver-input sources that follow v(state) through the block runs' states, through 1 kOhm."""
+    """Return driver-input sources that follow v(state) through the block runs' states, through 1 kOhm.
+
+    range_n is held through every state from the deck's range, as benches/decoded.spice holds it.
+    """
     states = model.block_states()
     levels = [state.pins() for state in states]
     lines = ["vstate state 0 0"]
     for pin in levels[0]:
         points = ", ".join(f"{index}, {vdd * level[pin]:g}" for index, level in enumerate(levels))
         lines += [f"b{pin} s{pin} 0 v = pwl(v(state), {points})", f"r{pin} s{pin} {pin} 1k"]
+    lines += ["brange_n srange_n 0 v = ({range} > 0.5) ? 0 : {vdd}", "rrange_n srange_n range_n 1k"]
     return "\n".join(lines)
 
 
-def blocks_deck(vdd):
+def blocks_deck(vdd, rng):
     last = len(model.block_states()) - 1
-    return circuit("rakmono block runs for the model's parameters", state_drive(vdd)) + "\n".join([
+    return circuit("rakmono block runs for the model's parameters", state_drive(vdd), rng) + "\n".join([
         decks.STATIC_OPTIONS, ".control", "save i(vout) i(vdump) i(viref) v(out)", *decks.SWEEP_MODE,
         f"dc vstate 0 {last} 1",
         "let iout = i(vout)", "let idump = i(vdump)", "let iref = i(viref)",
@@ -100,12 +118,12 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4e} {code}" for time, code in points) + ")"
 
 
-def step_deck():
+def step_deck(rng):
     """Code 0 to 1023 and back to 0 at the drivers' inputs, for the rising and falling time constants."""
     points = [(0, 0), (STEP_UP_AT, 0), (STEP_UP_AT + STEP_EDGE, 1023),
               (STEP_DOWN_AT, 1023), (STEP_DOWN_AT + STEP_EDGE, 0)]
     drive = f"vcode code 0 {pwl(points)}\n.include {ROOT / 'benches/decoded.spice'}"
-    return circuit("rakmono code 0 to 1023 and back for the model's time constants", drive) + "\n".join(
+    return circuit("rakmono code 0 to 1023 and back for the model's time constants", drive, rng) + "\n".join(
         transient(STEP_OPTIONS, STEP_STOP, STEP_MAX_STEP, [DRAIN_CURRENT, "v(sel_out_0)"], "step"))
 
 
@@ -114,16 +132,16 @@ CARRY_POINTS = [(0, CARRY - 1), (CARRY_UP_AT, CARRY - 1), (CARRY_UP_AT + STEP_ED
                 (CARRY_DOWN_AT, CARRY), (CARRY_DOWN_AT + STEP_EDGE, CARRY - 1)]
 
 
-def carry_deck():
+def carry_deck(rng):
     """The transistors' carries up and down, at the drivers' inputs."""
     drive = f"vcode code 0 {pwl(CARRY_POINTS)}\n.include {ROOT / 'benches/decoded.spice'}"
-    return circuit(f"rakmono carries {CARRY - 1} to {CARRY} and back", drive) + "\n".join(
+    return circuit(f"rakmono carries {CARRY - 1} to {CARRY} and back", drive, rng) + "\n".join(
         transient(CARRY_OPTIONS, CARRY_STOP, CARRY_MAX_STEP, [DRAIN_CURRENT, f"v({CARRY_LINE})"], "carry"))
 
 
-def transistor_deck():
+def transistor_deck(rng):
     drive = f"vcode code 0 0\n.include {ROOT / 'benches/decoded.spice'}"
-    return circuit("rakmono transistor sweep of all 1024 codes", drive) + "\n".join([
+    return circuit("rakmono transistor sweep of all 1024 codes", drive, rng) + "\n".join([
         decks.STATIC_OPTIONS, ".control", "save i(vout) i(viref)", *decks.SWEEP_MODE, "dc vcode 0 1023 1",
         "let iout = i(vout)", "let iref = i(viref)", "set wr_singlescale", "set wr_vecnames",
         "wrdata transistor.dat iout iref", ".endc", ".end", ""])
@@ -186,34 +204,39 @@ def main(argv=None):
     transients = not args.static and os.environ.get("SIGNOFF_SEED", "") in ("", "1")
 
     try:
+        rng = bench_range()
+        gain = linearity.FULLSCALE_GAIN / (1 + rng)
         if not OSDI.is_file():
             raise DataError(f"{OSDI} is missing: run make model")
 
         # block runs
-        simulate(folder, "blocks", blocks_deck(vdd))
+        simulate(folder, "blocks", blocks_deck(vdd, rng))
         values, reference, fullscale_state = model.parameters(folder / "blocks.dat", folder / "conductance.dat")
 
         # a DC sweep does not depend on the time constants, so the many-seed run leaves the steps out
         rise = fall = DEFAULT_TIME_CONSTANT
         if transients:
-            simulate(folder, "step", step_deck())
+            simulate(folder, "step", step_deck(rng))
             rise, fall = model.time_constants(folder / "step.dat", STEP_UP_AT, STEP_DOWN_AT, STEP_STOP)
+
+        # The module has no range of its own. Its currents, and the reference they are held against, are
+        # those of the block runs in this run's range.
         card = model.model_card("rakmono_model", values, rise, fall)
 
         # model sweep
         simulate(folder, "model", model_deck(card))
         _, current = read_sweep(folder / "model.dat", 2, 0, linearity.CODES - 1)
-        modelled = linearity.measure(current, np.full(linearity.CODES, reference))
+        modelled = linearity.measure(current, np.full(linearity.CODES, reference), gain)
 
         if not args.static:
             # transistor sweep
-            simulate(folder, "transistor", transistor_deck())
+            simulate(folder, "transistor", transistor_deck(rng))
             _, current, references = read_sweep(folder / "transistor.dat", 3, 0, linearity.CODES - 1)
-            measured = linearity.measure(current, references)
+            measured = linearity.measure(current, references, gain)
 
         if transients:
             # carries, each within 1 LSB of the transistor sweep's endpoint LSB
-            simulate(folder, "carry", carry_deck())
+            simulate(folder, "carry", carry_deck(rng))
             transistor_carry = model.carry_settle_times(folder / "carry.dat", measured["lsb"])
             simulate(folder, "model_carry", model_carry_deck(card))
             model_carry = model.carry_settle_times(folder / "model_carry.dat", measured["lsb"])
@@ -221,6 +244,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    print(f"range {rng}: code 1023 against {gain:.9g} times the reference current")
     for name, value in values.items():
         print(f"parameter {name} = {value:.6e}")
     print("from the Verilog-A model, with parameters from this run's block runs:")

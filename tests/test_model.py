@@ -432,9 +432,16 @@ def load_bench():
     return bench
 
 
+# the fake sweeps' code-1023 error against the range's gain, in per cent
+SWEEP_ERROR_PCT = 1e-2 * np.sin(1023)
+
+
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    """The model bench with ngspice replaced by files of a known DAC, and the decks it writes."""
+    """The model bench with ngspice replaced by files of a known DAC, and the decks it writes.
+
+    The DAC's sweeps take the range from the block runs' deck, so that range 1 halves every current.
+    """
     bench = load_bench()
     osdi = tmp_path / "rakmono.osdi"
     osdi.write_text("")
@@ -443,6 +450,7 @@ def bench(tmp_path, monkeypatch):
                    "SIGNOFF_NETLIST": tmp_path / "cells.spice"}
     for name, value in environment.items():
         monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
 
     codes = np.arange(1024)
     sweep = codes * LSB * (1 + 1e-4 * np.sin(codes))
@@ -454,6 +462,7 @@ def bench(tmp_path, monkeypatch):
         written[name] = text
         if name == "blocks":
             block_runs(folder)
+            sweep[:] /= 1 + int(re.search(r"^\.param range=(\d)$", text, re.M).group(1))
         elif name == "step":
             write_step(folder / "step.dat", step_time, step_waveform(step_time), step_line(step_time))
         elif name == "model":
@@ -513,11 +522,57 @@ def test_bench_transistor_decks_share_devices_in_order(bench):
     devices = {}
     for name in ("blocks", "step", "transistor", "carry"):
         lines = bench.written[name].splitlines()
-        devices[name] = [line for line in lines if line[:1].lower() == "x" or line.startswith(".include")
-                         and "decoded.spice" not in line]
+        devices[name] = [line for line in lines if line[:1].lower() == "x" or line.startswith(".param")
+                         or line.startswith(".include") and "decoded.spice" not in line]
     assert [line.split()[0] for line in devices["blocks"] if line.startswith("x")] == ["xdut", "xload"]
     for name in ("step", "transistor", "carry"):
         assert devices[name] == devices["blocks"], name
+
+
+@pytest.mark.parametrize("word, expected", [(None, 0), ("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_bench_range_from_the_environment(monkeypatch, word, expected):
+    bench = load_bench()
+    if word is None:
+        monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_RANGE", word)
+    assert bench.bench_range() == expected
+
+
+@pytest.mark.parametrize("word", ["2", "-1", "0.5", "", "one", "nan"])
+def test_bench_refuses_another_range(bench, capsys, monkeypatch, word):
+    monkeypatch.setenv("SIGNOFF_RANGE", word)
+    assert bench.main([]) == 1
+    assert f"SIGNOFF_RANGE is {word!r}, expected 0 or 1" in capsys.readouterr().err
+    assert not bench.written
+
+
+@pytest.mark.parametrize("word, rng", [(None, 0), ("1", 1), ("0", 0), ("1.0", 1)])
+def test_bench_full_scale_against_the_range_gain(bench, capsys, monkeypatch, word, rng):
+    """The known DAC halves in range 1, so a range-0 gain there would read -50 % and the reverse +100 %."""
+    if word is not None:
+        monkeypatch.setenv("SIGNOFF_RANGE", word)
+    assert bench.main([]) == 0
+    out = capsys.readouterr().out
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
+    assert figures["fullscale_error_pct"] == pytest.approx(SWEEP_ERROR_PCT, abs=1e-6)
+    assert f"range {rng}: code 1023 against {('159.84375', '79.921875')[rng]} times" in out
+
+
+@pytest.mark.parametrize("rng", [0, 1])
+def test_bench_drives_range_in_every_transistor_deck(bench, monkeypatch, rng):
+    """Each transistor deck sets the range once and drives range_n from it, as the decoded inputs do."""
+    monkeypatch.setenv("SIGNOFF_RANGE", str(rng))
+    assert bench.main([]) == 0
+    decoded = (ROOT / "benches/decoded.spice").read_text()
+    drive = "brange_n srange_n 0 v = ({range} > 0.5) ? 0 : {vdd}"
+    assert drive in decoded and "rrange_n srange_n range_n 1k" in decoded
+    for name in ("blocks", "step", "transistor", "carry"):
+        text = bench.written[name]
+        assert re.findall(r"^\.param range=.*$", text, re.M) == [f".param range={rng}"], name
+        decoded_included = bool(re.search(r"^\.include \S+/benches/decoded\.spice$", text, re.M))
+        assert (drive in text and "rrange_n srange_n range_n 1k" in text) != decoded_included, name
+        assert re.search(r"^\+ range_n rakmono_analog$", text, re.M), name
 
 
 def test_bench_static_leaves_transients_out(bench, capsys):

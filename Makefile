@@ -129,7 +129,7 @@ fullscale-seeds: all
 		--out build/fullscale_seeds/seeds > build/fullscale_seeds/seeds.log 2>&1; \
 	status=$$?; cat build/fullscale_seeds/seeds.log build/fullscale_seeds/seeds.time; exit $$status
 
-# the model's linearity over fixed seeds at tt and ss_cold, block runs and model sweep only, outside CI
+# the model's linearity over fixed seeds at tt and ss_cold in both ranges, block runs and model sweep only, outside CI
 SEEDS ?= 300
 seeds: all
 	rm -rf build/seeds

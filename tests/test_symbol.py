@@ -48,7 +48,7 @@ def variant(folder, old, new, source=SYMBOL):
 def test_symbol_matches_subckt(check):
     result = check()
     assert result.returncode == 0, result.stderr
-    assert "17 pins" in result.stdout
+    assert "18 pins" in result.stdout
 
 
 def test_swapped_pins_fail(check, tmp_path):

@@ -137,6 +137,7 @@ fullscale-seeds: all
 	done
 
 # the model's linearity over fixed seeds at tt and ss_cold in both ranges, block runs and model sweep only, outside CI
+# A seed that misses a row fails the target, after the shares of every row are printed.
 SEEDS ?= 300
 seeds: all
 	rm -rf build/seeds
@@ -144,8 +145,10 @@ seeds: all
 	/usr/bin/time -f 'cpu_seconds = %U %S' -o build/seeds/seeds.time \
 		signoff sim studies/model_seeds.toml model_seeds --corner tt,ss_cold --samples $(SEEDS) -j $(JOBS) \
 		--out build/seeds/run > build/seeds/seeds.log 2>&1; \
-	status=$$?; tail -4 build/seeds/seeds.log; cat build/seeds/seeds.time; exit $$status
-	$(PYTHON) -m rakmono.seeds build/seeds/run/spec/values.csv --least $(SEEDS) --plot doc/model_seeds.png
+	status=$$?; grep -e '^row ' -e 'runs failed' build/seeds/seeds.log; cat build/seeds/seeds.time; \
+	$(PYTHON) -m rakmono.seeds build/seeds/run/spec/values.csv --least $(SEEDS) --plot doc/model_seeds.png \
+		|| status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

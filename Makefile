@@ -125,7 +125,7 @@ fullscale-seeds: all
 	mkdir -p build/fullscale_seeds
 	for range in 0 1; do \
 		/usr/bin/time -f 'cpu_seconds = %U %S' -o build/fullscale_seeds/nominal$$range.time \
-			signoff sim studies/fullscale_seeds.toml fullscale --corner tt,ss_cold --samples 0 -j 1 $$condition \
+			signoff sim studies/fullscale_seeds.toml fullscale --corner tt,ss_cold --samples 0 -j 1 --at range=$$range \
 			--out build/fullscale_seeds/nominal$$range > build/fullscale_seeds/nominal$$range.log 2>&1; \
 		status=$$?; cat build/fullscale_seeds/nominal$$range.log build/fullscale_seeds/nominal$$range.time; \
 		[ $$status -eq 0 ] || exit $$status; \

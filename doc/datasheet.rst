@@ -3,7 +3,8 @@ rakmono datasheet
 
 rakmono is a 10-bit current-output DAC for the bias and power-control current of a burst-mode laser driver on
 SKY130. It sources 1.5625 uA a code, 1598.4 uA at code 1023, from a 10 uA reference, into the driver's
-diode-connected mirror. A segment-following fine divider makes every step positive by construction, whatever
+diode-connected mirror. A second full-scale range halves that to 0.78125 uA a code and 799.2 uA at code 1023,
+for lasers that need half the drive at twice the resolution. A segment-following fine divider makes every step positive by construction, whatever
 the unit sources' mismatch.
 
 The matched core (reference, unit sources and divider units) is drawn in common centroid and clean in DRC and
@@ -31,7 +32,8 @@ Ports
      - 10 uA reference, sunk from this pin. The pin sits at vbp, one main-device Vsg below vdd.
    * - out
      - output
-     - 0 to 1598.4 uA into the driver's diode-connected nfet_01v8 mirror, 0.2 to 0.8 V
+     - 0 to 1598.4 uA (range 0) or 0 to 799.2 uA (range 1) into the driver's diode-connected nfet_01v8 mirror,
+       0.2 to 0.8 V
    * - dump
      - output
      - the steered-away current, tied to vss
@@ -103,20 +105,29 @@ turns on, both switches close within a nanosecond, and the cascode gives up part
 Every segment change swaps one idle cascode for another, so the charge that vbc sees
 nearly cancels.
 
-The reference is 4 fingers of the same finger, so the mirror ratio is exactly 10 in whole fingers. A replica
-switch and replica cascode hold its drain at the level of n. Its mismatch is common to all 16 sources and
-sets the spread of the full-scale current, which is why the finger was scaled in W and L together from the
-first cut's W 14 um, L 1 um. The cascode bias vbc follows 0.3 V plus a unit cell's Vsg below vdd, from a
-5 uA copy through two source fingers, and comes down to 88 mV at ss_cold (settle bench of the release run). vbc carries 200 pF of pfet gate to
-vdd.
+The reference is 8 fingers of the same finger in two groups of 4, both centred in the core. Group A is always
+in the mirror. Group B's drain, refb, has its own replica path, whose switch closes only in range 1, so the
+10 uA flows through 4 fingers in range 0 and through 8 in range 1, and the mirror ratio is exactly 10 or 5 in
+whole fingers. Each group's replica switch and replica cascode hold its drain at the level of n. The replica
+cascode is 6 unit cells and two strings of 5 in series, 6.4 cells, so at 10 uA (or 5 uA a group in range 1) it
+runs at exactly the cascodes' current a cell. An operating point at code 512 put the reference drains within
+0.81 mV of every n at the three corners in both ranges (op deck in `signoff sim` on the schematic leaves,
+2026-12-21). The reference's mismatch is common to all 16 sources and sets the spread of the full-scale
+current, which is why the finger was scaled in W and L together from the first cut's W 14 um, L 1 um.
+
+The cascode bias vbc follows 0.3 V plus a unit cell's Vsg below vdd, from a 5 uA copy through two source
+fingers (four at range 1's half current a finger), and comes down to about 90 mV at ss_cold. Its three cells
+stay the same in both ranges, so vbc moves by under 20 mV at a range change and the cascodes' sources sit lower
+in range 1, which the main devices take as headroom. vbc carries 200 pF of pfet gate to vdd.
 
 Each switch gate has its own inverter. The divider switches and the steering pairs turn on fast and off slowly,
 so a new path is on before the old one opens and n never floats. The low-Vt switches' inverters pull up with
 W 1 um, L 0.15 um, so they open within a nanosecond, and the lower switches' pull up with W 0.42 um, L 4 um,
 which opens them after the idle cascode has charged.
 
-The logic decodes the code first and then registers all 54 lines, so no decoder glitch reaches a switch. The
-steering pairs take both polarities from one flip-flop's Q and Q_N.
+The logic decodes the code first and then registers all 54 lines and the range, so no decoder glitch reaches
+a switch and the range changes at a clock edge. The steering pairs take both polarities from one flip-flop's Q
+and Q_N, and group B's switches take range_n from the range flip-flop's Q_N.
 
 Performance
 -----------
@@ -294,8 +305,9 @@ The drawn core
 The core (doc/core_layout.py draws the picture from `make layout`, without the metal4 vdd plate) holds the
 16 main devices, the reference and the 64 divider units. Each main device is four quarters of 10 fingers in an
 8 by 8 grid: source i takes one place in the top-left quadrant and its mirror images in the other three, so a
-linear gradient in either axis cancels for every source. The reference's four fingers sit in the centre
-column, one in each quadrant. The divider units form a band across the centre in two rows of 32, the lower
+linear gradient in either axis cancels for every source. The reference's eight fingers sit in the centre
+column: group A in the two rows nearest the centre and group B in the next two out, each group one pair above
+and one below the centre, so both groups and both ranges share the array's centroid. The divider units form a band across the centre in two rows of 32, the lower
 turned by 180 degrees, with branches b5 to b1 centred exactly and b0 and the terminating unit the nearest
 single units to the centre. Dummy fingers and dummy units ring both, with n-tap strips in every gap, an
 n-tap ring and a substrate ring. vdd is a metal4 plate fed along its top edge. By hand, the drop between the

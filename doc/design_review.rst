@@ -174,8 +174,8 @@ Third review: the carry repair
 
 With every locked row met on the extracted core, one reviewer probed the carry waveforms of the landed circuit,
 and another read the plan's revision for the carry repair and a second full-scale range, by hand from the
-kit's model files. R25 concerns the second range and the detector loop, which are not built yet. The fix
-column gives what was built, which departs from the plan for R23 (see the design failures).
+kit's model files. R25 concerns the second range, now built, and the detector loop, which is not built yet.
+The fix column gives what was built, which departs from the plan for R23 (see the design failures).
 
 .. list-table::
    :header-rows: 1
@@ -221,8 +221,11 @@ column gives what was built, which departs from the plan for R23 (see the design
      - Range 1 with sampled sweeps and transient range changes, and a loop bench at every corner and seed,
        would take CI past 150 CPU-minutes.
      - Serious
-     - Range 1 runs one sweep a corner and its full scale through the one-point deck, and the loop runs
-       once a corner on transistors and over seeds on the model. Neither is built yet.
+     - Range 1 runs one sweep a corner without mismatch, its full scale and main-device Vsd over 10 seeds
+       through the one-point deck, its carries in the settle bench, and one range-change deck a corner that
+       stops the clock after each change and takes the static values from operating points. Its linearity
+       over many seeds runs on the model (`make seeds`). The loop, once a corner on transistors and over seeds
+       on the model, is not built yet.
      - the CI log's CPU total
    * - R26
      - An out switch's well on out would be forward biased by up to 1.2 V while its idle cascode holds its
@@ -255,4 +258,4 @@ column gives what was built, which departs from the plan for R23 (see the design
      - Minor
      - The out and dump switches have their own inverters with a W 1 um pull-up, which opens them within
        about a nanosecond.
-     - fall_settle at every corner and at the crossings (``make crossings``)
+     - fall_settle and fall_settle_range1 at every corner, and both at the crossings (``make crossings``)

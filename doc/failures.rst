@@ -178,4 +178,21 @@ The first settle runs in range 1 gave no carry figure at tt and ff_hot, because 
 recovery leave, was still 0.5 LSB of range 1 above the final value at tt and 1.1 LSB at ff_hot, falling through
 the carry's own hold. In range 0 the same tail is half as large in LSB. The bench now holds 511 for 8 us, after
 which the carries read 16.8 and 20.8 ns at tt and 15.5 and 23.3 ns at ff_hot in range 1, and 12.3 and 18.2 ns
-at ff_hot in range 0 (same runs). The tail itself is the large-step repair's to remove.
+at ff_hot in range 0 (settle bench in `signoff sim` with every leaf from its schematic, before the vbc
+generator change below). The tail itself is the large-step repair's to remove.
+
+Range 1 to range 0 took 11 us at ss_cold
+----------------------------------------
+
+The vbc generator first switched 3 more replica cells in for range 1, so that its current a cell followed the
+cascodes', and vbc sat 20 mV higher in range 1 at ss_cold (108 against 88 mV). At a range change vbc then had to
+move, and the 5 uA generator, near its clamp at ss_cold, moves vbc's gate load (about 400 pF by hand) over about 10 us, while
+the idle cascodes' sources trailed n by up to 45 mV through their keepers. Going back to range 0 the output
+rose 1.65 LSB above range 0's operating point at 8 us and was still 1.45 LSB above it 11 us after the edge, so
+the change read 11.0 us against 10 (range-change bench at ss_cold on the extracted core, and a probe of the same
+deck with vbc, vbp, n and an idle dump cascode's source saved). A generator at four times the current settled
+in 6.9 us but draws 30 uA more, past the reference mirror's 30 uA budget. Keeping the generator's
+3 cells in both ranges leaves vbc within 5 to 18 mV between the ranges, and the change back to range 0 now
+comes within 1 LSB in 5.0 us at ss_cold (same deck). In range 1 the cascodes' sources then sit about 45 mV
+lower, which the main devices take as Vsd (207 mV at worst at ss_cold, over 10 seeds).
+

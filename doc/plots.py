@@ -1,6 +1,7 @@
 """Datasheet plots: DNL and INL of a linearity sweep, and both carries of a settle run.
 
 Usage: python3 doc/plots.py SWEEP_FILE SAMPLE_SWEEP_FILE SETTLE_FILE LABEL SAMPLE_LABEL
+       python3 doc/plots.py range1 TT_SWEEP SS_COLD_SWEEP FF_HOT_SWEEP LABEL
 The PNGs in doc/ were written by this script; each names the run it came from.
 """
 
@@ -69,7 +70,30 @@ def settle_plot(settle_file, label):
     figure.savefig(HERE / "settle_tt.png", dpi=110)
 
 
+def range1_plot(sweeps, label):
+    figure, axis = plt.subplots(figsize=(7, 2.8))
+    codes = np.arange(1, 1024)
+    for sweep_file, corner in sweeps:
+        _, current, reference = read_sweep(sweep_file, 3, 0, 1023)
+        lsb = (current[-1] - current[0]) / 1023
+        figures = measure(current, reference, 159.84375 / 2)
+        axis.plot(codes, np.diff(current) / lsb - 1, lw=0.8,
+                  label=f"{corner}: max |DNL| {figures['max_dnl_lsb']:.4f} LSB")
+    axis.set_ylabel("DNL (LSB of range 1)")
+    axis.set_xlabel("code")
+    axis.set_title(f"range 1 DNL without mismatch, {label}", fontsize=10)
+    axis.set_xticks(range(0, 1025, 128))
+    axis.grid(alpha=0.3)
+    axis.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / "linearity_range1.png", dpi=110)
+
+
 if __name__ == "__main__":
+    if sys.argv[1] == "range1":
+        files, label = sys.argv[2:5], sys.argv[5]
+        range1_plot(list(zip(files, ("tt", "ss_cold", "ff_hot"))), label)
+        sys.exit(0)
     sweep, sample, settle, label, sample_label = sys.argv[1:6]
     linearity_plot([(sweep, "no mismatch", 1.2), (sample, sample_label, 0.6)], label)
     settle_plot(settle, label)

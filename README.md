@@ -2,25 +2,28 @@
 
 rakmono is a 10-bit current-output DAC on SKY130 that sets the bias and power-control current of a burst-mode
 laser driver. Its output sources 0 to 1598.4 uA (1.5625 uA a step) into the driver's diode-connected nfet_01v8
-mirror. The APC loop moves the code by one step between slots, so one backward step would make it hunt, and the
+mirror, or in range 1 0 to 799.2 uA (0.78125 uA a step) for lasers that need half the drive at twice the
+resolution. The APC loop moves the code by one step between slots, so one backward step would make it hunt, and the
 DAC is monotonic by construction rather than by matching. Sixteen PMOS cascode unit sources of 100 uA carry the
 top four bits. For segment code k, sources below k go to the output, source k feeds a 6-bit binary current
 divider, and the rest go to a dump node. At a carry the divider's share of source k leaves the output while
 source k arrives whole, so the step is one 64th of that source and cannot reverse, whatever the unit sources'
 mismatch. The out and dump switches sit above their cascodes, and no cascode is ever cut off, so the downward
-carry settles as fast as the upward one and never swings back across the midpoint after 25 ns.
+carry settles as fast as the upward one and never swings back across the midpoint after 25 ns. The range
+input, registered with the code, switches a second group of 4 reference fingers into the mirror, so every unit
+current halves and every step is still positive by construction.
 
 ```
             iref (10 uA sink)
                |
-        +------v------+  vbp, vbc
+        +------v------+  vbp, vbc; ref, refb from the core's two reference groups
         |  refmirror  |-----------------------------------+
         +-------------+                                   |
- clk, rst_n, code[9:0]                                    |
+ clk, rst_n, code[9:0], range    (range_n to refmirror)  |
         +--------------+ sel_out/div/dump[15:0] +---------v--------------------+
         |    logic     |----------------------->| drivers                      |
         | decoder, then|  bit_p[5:0], bit_n[5:0]| 16 x main source -> n_i ->   |
-        | 54-bit reg   |----------------------->|  switch, then divider input, |
+        | 55-bit reg   |----------------------->|  switch, then divider input, |
         +--------------+                        |  or switch, cascode and      |
                                                 |  low-Vt switch to out / dump |
                                                 | divider: 64 units, 7 branch  |

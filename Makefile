@@ -91,12 +91,11 @@ signoff: all
 	signoff run signoff/core.toml
 	signoff run signoff/rakmono.toml
 
-# crossings of the specification's ranges, with tt beside them, outside CI; range 1's shortest benches too
+# crossings of the specification's ranges, with tt beside them, outside CI; signoff sim runs each bench in
+# both ranges, since the range 1 rows set range = 1
 CROSSING_CORNERS := tt ff_hot_low_supply ss_cold_low_rc ff_hot_high_rc
-CROSSING_BENCHES := settle linearity compliance range_step
-CROSSING_BENCHES_RANGE1 := settle linearity fullscale
-CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.range0.log)) \
-	$(foreach bench,$(CROSSING_BENCHES_RANGE1),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.range1.log))
+CROSSING_BENCHES := settle linearity compliance range_step replica
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log))
 JOBS ?= 3
 
 crossings: all
@@ -106,13 +105,12 @@ crossings: all
 	grep -H -e ' = ' -e 'cpu_seconds' -e 'exit_status' -e 'stepping' $(CROSSING_LOGS); \
 	exit $$status
 
-# one bench at one corner and range, its CPU time from the rusage of signoff and ngspice
+# one bench at one corner, its CPU time from the rusage of signoff and ngspice
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
-	condition=$(if $(filter range1,$(word 3,$(subst ., ,$*))),--at range=1); \
 	/usr/bin/time -f 'cpu_seconds = %U %S' -o $@.time \
-		signoff sim studies/crossings.toml $$bench --corner $$corner --samples 0 -j 1 $$condition \
+		signoff sim studies/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
 		--out build/crossings/$* > $@.part 2>&1; \
 	status=$$?; \
 	cat $@.time >> $@.part; echo "exit_status = $$status" >> $@.part; \

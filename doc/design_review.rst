@@ -258,4 +258,5 @@ The fix column gives what was built, which departs from the plan for R23 (see th
      - Minor
      - The out and dump switches have their own inverters with a W 1 um pull-up, which opens them within
        about a nanosecond.
-     - fall_settle and fall_settle_range1 at every corner, and both at the crossings (``make crossings``)
+     - fall_settle and fall_settle_range1 at every corner, and both at the crossings (``make crossings``),
+       where range 1 misses at ff with 1.62 V and 125 C (27.6 ns) and stays listed in signoff/pending

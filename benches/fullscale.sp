@@ -22,7 +22,9 @@ vdump dump 0 0
 vout out load 0
 xload load 0 driver_load
 
-.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu
+* itl1=500: with mismatch, the first point of some samples took over the default 100 Newton iterations, and
+* gmin stepping then settled on a false solution with vbp at vdd and 74 mA in the load
+.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu itl1=500
 
 .control
 save i(vout) i(viref) v(gain) v(vdd) v(xdut.n_0) v(xdut.n_1) v(xdut.n_2) v(xdut.n_3) v(xdut.n_4) v(xdut.n_5) v(xdut.n_6)

@@ -21,7 +21,9 @@ xload load 0 driver_load
 
 * 0.01 LSB is 16 nA on 1.6 mA
 * bypass skips the devices whose voltages moved less than the tolerances, which is most of them
-.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu bypass=1
+* itl1=500: with mismatch, the first point of some samples took over the default 100 Newton iterations, and
+* gmin stepping then settled on a false solution with vbp at vdd and 74 mA in the load
+.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu bypass=1 itl1=500
 
 .control
 save i(vout) i(viref) v(vdd) v(xdut.n_0) v(xdut.n_1) v(xdut.n_2) v(xdut.n_3) v(xdut.n_4) v(xdut.n_5) v(xdut.n_6) v(xdut.n_7) v(xdut.n_8) v(xdut.n_9) v(xdut.n_10) v(xdut.n_11) v(xdut.n_12) v(xdut.n_13) v(xdut.n_14) v(xdut.n_15)

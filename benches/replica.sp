@@ -21,7 +21,9 @@ xload load 0 driver_load
 * group B's drain counts only in range 1, where its switch is closed
 vrange in_range1 0 {range}
 
-.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu
+* itl1=500: with mismatch, the first point of some samples took over the default 100 Newton iterations, and
+* gmin stepping then settled on a false solution with vbp at vdd and 74 mA in the load
+.option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu itl1=500
 
 .control
 save v(xdut.ref) v(xdut.refb) v(xdut.n_0) v(xdut.n_8) v(xdut.n_15) v(in_range1)

@@ -11,7 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # from the previous one's solution. Device bypass is for the static decks only, because in a transient
 # it froze the slow tails and moved landed values by up to 0.4 LSB.
 SWEEP_MODE = ["set ngbehavior=a", 'echo "*ng_script" > sweep_mode.ngs', "source sweep_mode.ngs"]
-STATIC_OPTIONS = ".option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu bypass=1"
+# itl1=500: with mismatch, the first point of some samples took over the default 100 Newton iterations, and gmin
+# stepping then settled on a false solution with vbp at vdd and 74 mA in the load.
+STATIC_OPTIONS = ".option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu bypass=1 itl1=500"
 
 # supply, 10 uA reference sink with its pin current measured, dump, and the ammeter in series with the load
 BENCH_SOURCES = [

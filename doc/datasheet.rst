@@ -76,6 +76,14 @@ supply is 1.62 to 1.98 V from -40 to 125 C. At 125 C the idle out switches leak 
 0.53 uA at ff_hot (0.34 LSB), against under 0.001 uA at tt (linearity bench of the release run, without
 mismatch).
 
+The range input is registered with the code, so range 1 takes effect at a clock edge, and rst_n clears it
+to range 0. Range 1 passes the reference through 8 fingers instead of 4, so every unit current halves, code
+1023 gives 79.921875 times the reference current (799.2 uA for 10 uA) and the LSB is 0.78125 uA. Every step is
+still positive by construction. A range change at code 1023 settles through vbp's and vbc's decoupling: the
+output comes within 1 LSB of the new range's operating point RANGE_TO1 after the edge going to range 1 and
+RANGE_TO0 going back to range 0, at worst over the corners (range-change bench of the release run), and has no
+overshoot past 1 LSB. A loop that changes range should therefore wait 10 us before it trusts the output.
+
 To place the DAC in an xschem schematic, use xschem/rakmono.sym, whose pins netlist in the order of
 `.subckt rakmono` (the build checks this with `make symbol`), and include spice/rakmono.spice after
 `make logic`, which writes the logic's netlist that it includes. For system simulation, the Verilog-A model

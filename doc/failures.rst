@@ -196,3 +196,17 @@ in 6.9 us but draws 30 uA more, past the reference mirror's 30 uA budget. Keepin
 comes within 1 LSB in 5.0 us at ss_cold (same deck). In range 1 the cascodes' sources then sit about 45 mV
 lower, which the main devices take as Vsd (207 mV at worst at ss_cold, over 10 seeds).
 
+
+A false operating point at code 0 in some mismatch samples
+----------------------------------------------------------
+
+The first release run with the second range stopped on 4 of the 30 sampled linearity sweeps and 4 of the 12
+model runs: code 0 read 73 mA, and the block runs gave negative source currents. At those seeds the first
+point's Newton iteration did not converge within ngspice's default 100 iterations, and gmin stepping then
+settled on a solution with vbp at vdd, every source off, nb at 1.2 V and 74 mA in the load, which no branch of
+the circuit can carry. The sweep found the right solution again at code 2 (an operating point at code 0 of
+tt, sample 2, printed these nodes). With up to 500 iterations the first point converges directly to vbp at
+0.69 V and 0.8 nA at code 0, so every static deck and the static decks of the model, ramp and range-change
+benches now set itl1=500. The same 20 linearity samples at tt and ss_cold and 8 model samples then all gave
+their figures (`signoff sim`, 2026-12-21). The measurements' own checks stopped on the false solution, so no
+figure of it reached a row.

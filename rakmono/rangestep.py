@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from rakmono.settle import settle_time
-from rakmono.sweep import DataError, figure, read_columns, read_transient, rising_edges
+from rakmono.sweep import DataError, read_columns, read_transient, report, rising_edges
 
 TOP = 1023
 # first edge loads code 1023 in range 0, the second changes to range 1, the third back to range 0
@@ -77,10 +77,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for note in result["notes"]:
-        print(note)
-    for name in NAMES:
-        figure(name, result[name])
+    report(result, NAMES)
     return 0
 
 

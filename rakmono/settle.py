@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from rakmono.sweep import DataError, figure, mean_over, read_transient, rising_edges
+from rakmono.sweep import DataError, mean_over, read_transient, report, rising_edges
 
 CODES = (0, 1023, 511, 512, 511)
 HOLD = 1e-6
@@ -172,10 +172,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for note in result["notes"]:
-        print(note)
-    for name in NAMES:
-        figure(name, result[name])
+    report(result, NAMES)
     return 0
 
 

@@ -101,3 +101,11 @@ def figure(name, value):
         print(f"{name} = {value}")
     else:
         print(f"{name} = {value:.6g}")
+
+
+def report(result, names):
+    """Print a measurement's notes, one a line, then each named figure."""
+    for note in result["notes"]:
+        print(note)
+    for name in names:
+        figure(name, result[name])

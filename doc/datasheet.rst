@@ -55,17 +55,19 @@ Normal operation
 ----------------
 
 The code on code[9:0] is decoded and registered on the rising edge of clk. A carry from one segment to the
-next is the slowest single-code step. At tt the output is within 1 LSB of the new current 14.3 ns after the
-edge going up (511 to 512) and 17.6 ns going down (512 to 511), and at worst 18.9 ns and 19.3 ns over the
-corners. From 25 ns after either carry's edge until the next edge, the output stays on the new code's side of
-the midpoint between the old and new currents by at least 0.42 LSB, so a loop that samples 25 ns or more after
+next is the slowest single-code step. At tt the output is within 1 LSB of the new current 14.8 ns after the
+edge going up (511 to 512) and 17.3 ns going down (512 to 511), and at worst 19.8 ns and 19.0 ns over the
+corners. In range 1 the carries take 18.2 and 21.7 ns at tt, and at worst 21.9 and 24.4 ns. From 25 ns after either carry's edge until the next edge, the output stays on the new code's side of
+the midpoint between the old and new currents by at least 0.39 LSB, so a loop that samples 25 ns or more after
 its clock edge never sees a step backward. Each carry carries a glitch in its own direction. The net charge of
-the output's error over the first 25 ns is 0.004 pC going up and 0.42 pC going down at tt, and at most
-0.52 pC over the corners, against a goal of 0.3 pC (settle bench of the release run).
+the output's error over the first 25 ns is 0.13 pC going up and 0.42 pC going down at tt, and at most
+0.51 pC over the corners and ranges, against a goal of 0.3 pC (settle bench of the release run).
 
-A large step settles more slowly. 0 to 1023 comes within 1 LSB in 515 ns at tt and 767 ns at worst, and
-1023 to 511 in 15 ns and 146 ns at worst. vbc falls by up to 26 mV at 0 to 1023 and recovers over about a
-microsecond. We read this as the idle cascodes that the step leaves a few tens of mV short of their source's n
+A large step settles more slowly. 0 to 1023 comes within 1 LSB in 511 ns at tt and 762 ns at worst, and
+1023 to 511 in 16 ns and 19 ns at worst, each against the value at the end of its hold. vbc falls by up to
+26 mV at 0 to 1023 and recovers over several microseconds. In range 1, whose LSB is half as large, 0 to 1023
+is still more than 1 LSB from its final value when the next edge comes 1 us later, and the tail of 1023 to 511
+is still 0.5 LSB at 1 us at tt, which is why the settle bench holds 511 for 8 us before the carries. We read this as the idle cascodes that the step leaves a few tens of mV short of their source's n
 recharging through their keepers, because a vbc generator at four times the current did not shorten it (settle
 bench on a scratch copy at tt and ss_cold). rst_n low clears the register to code 0 at once, with no clock.
 
@@ -73,15 +75,15 @@ The output current is 1.5625 uA a code for a 10 uA reference, so it scales with 
 (159.84375 times it at code 1023). out must stay between 0.2 and 0.8 V. The current that is not at out flows
 from dump, which is tied to vss. The 10 uA reference and the load's 2 pF set the specified conditions, and the
 supply is 1.62 to 1.98 V from -40 to 125 C. At 125 C the idle out switches leak into out, so code 0 gives
-0.53 uA at ff_hot (0.34 LSB), against under 0.001 uA at tt (linearity bench of the release run, without
-mismatch).
+0.53 uA at ff_hot (0.34 LSB) in range 0 and 0.21 uA (0.27 LSB) in range 1, against under 0.001 uA at tt
+(linearity bench of the release run, without mismatch).
 
 The range input is registered with the code, so range 1 takes effect at a clock edge, and rst_n clears it
 to range 0. Range 1 passes the reference through 8 fingers instead of 4, so every unit current halves, code
 1023 gives 79.921875 times the reference current (799.2 uA for 10 uA) and the LSB is 0.78125 uA. Every step is
 still positive by construction. A range change at code 1023 settles through vbp's and vbc's decoupling: the
-output comes within 1 LSB of the new range's operating point RANGE_TO1 after the edge going to range 1 and
-RANGE_TO0 going back to range 0, at worst over the corners (range-change bench of the release run), and has no
+output comes within 1 LSB of the new range's operating point 4.25 us after the edge going to range 1 and
+5.27 us going back to range 0, at worst over the corners (range-change bench of the release run), and has no
 overshoot past 1 LSB. A loop that changes range should therefore wait 10 us before it trusts the output.
 
 To place the DAC in an xschem schematic, use xschem/rakmono.sym, whose pins netlist in the order of
@@ -118,9 +120,9 @@ in the mirror. Group B's drain, refb, has its own replica path, whose switch clo
 10 uA flows through 4 fingers in range 0 and through 8 in range 1, and the mirror ratio is exactly 10 or 5 in
 whole fingers. Each group's replica switch and replica cascode hold its drain at the level of n. The replica
 cascode is 6 unit cells and two strings of 5 in series, 6.4 cells, so at 10 uA (or 5 uA a group in range 1) it
-runs at exactly the cascodes' current a cell. An operating point at code 512 put the reference drains within
-0.81 mV of every n at the three corners in both ranges (op deck in `signoff sim` on the schematic leaves,
-2026-12-21). The reference's mismatch is common to all 16 sources and sets the spread of the full-scale
+runs at exactly the cascodes' current a cell. At code 512 the reference drains sit within 0.88 mV of every
+n in range 0 and 0.73 mV in range 1, at worst at ff_hot (replica bench of the release run, held by rows of our
+own at 1 mV). The reference's mismatch is common to all 16 sources and sets the spread of the full-scale
 current, which is why the finger was scaled in W and L together from the first cut's W 14 um, L 1 um.
 
 The cascode bias vbc follows 0.3 V plus a unit cell's Vsg below vdd, from a 5 uA copy through two source
@@ -143,8 +145,8 @@ Performance
 Conditions: tt is 1.8 V and 27 C, ss_cold 1.62 V and -40 C with high R and C, ff_hot 1.98 V and 125 C with low
 R and C. Mismatch takes 10 fixed seeds at each corner (4 for the model's rows). The load is a W 400 um,
 L 0.3 um diode-connected nfet_01v8 with 2 pF, and the output current is its drain current. Every figure is
-from the release run, on the core's extraction, except where a row says otherwise. The schematic runs that
-the previous release set beside these columns were not repeated on the repaired switch matrix.
+from the release run, on the core's extraction, in range 0 unless a table says range 1. Schematic runs of the
+core were not repeated for this release, so the tables give the extracted core alone.
 
 .. list-table::
    :header-rows: 1
@@ -155,90 +157,177 @@ the previous release set beside these columns were not repeated on the repaired 
      - ss_cold
      - ff_hot
    * - Smallest step, worst of 10 seeds (at least 0.01 LSB)
-     - 0.704
-     - 0.664
-     - 0.745
+     - 0.696
+     - 0.655
+     - 0.737
    * - Largest \|DNL\|, worst of 10 seeds (at most 0.8 LSB, stretch 0.5)
-     - 0.296
-     - 0.336
-     - 0.255
+     - 0.304
+     - 0.345
+     - 0.263
    * - Largest carry-step \|DNL\| without mismatch (at most 0.1 LSB, own row)
      - 0.0028
      - 0.0039
      - 0.0011
    * - Endpoint INL, worst of 10 seeds (LSB, no row)
-     - 0.89
-     - 1.01
-     - 0.78
+     - 1.02
+     - 1.17
+     - 0.81
    * - Full-scale error, range over 10 seeds (within 4 %)
-     - -1.70 to +2.32
-     - -1.74 to +2.84
-     - -1.42 to +1.90
+     - -1.15 to +0.93
+     - -1.32 to +1.01
+     - -1.35 to +0.34
    * - Smallest main-device Vsd at code 1023, over 10 seeds (at least 120 mV, own row)
      - 270
      - 151
-     - 291
+     - 290
    * - Code-1023 change for out from 0.2 to 0.8 V (at most 1 %), and the least main-device Vsd over it
      - 
      - 0.0058 %, 153 mV
      - 
    * - 511 to 512 within 1 LSB of the clock edge (at most 25 ns)
-     - 14.3
-     - 18.9
-     - 12.6
+     - 14.8
+     - 19.8
+     - 13.5
    * - 512 to 511 within 1 LSB (at most 25 ns, own row)
-     - 17.6
-     - 18.2
-     - 19.3
+     - 17.3
+     - 17.8
+     - 19.0
    * - Carry margin, both carries, from 25 ns to the next edge (at least 0.1 LSB, own row)
-     - 0.48
-     - 0.42
-     - 0.47
+     - 0.51
+     - 0.39
+     - 0.51
    * - Glitch charge over 25 ns, 511 to 512 and 512 to 511 (pC, goal 0.3, no row)
-     - 0.004, 0.42
-     - 0.33, 0.36
-     - 0.31, 0.52
+     - 0.13, 0.42
+     - 0.43, 0.36
+     - 0.22, 0.51
    * - Largest excursion past the old code, rise and fall (LSB, no row)
-     - 164, 22
-     - 130, 25
+     - 162, 22
+     - 129, 25
      - 174, 16
    * - 0 to 1023 and 1023 to 511 within 1 LSB (ns, no row)
-     - 515, 15
-     - 767, 146
-     - 385, 17
+     - 511, 16
+     - 762, 19
+     - 383, 18
    * - vbc's largest excursion after 511 to 512, 512 to 511 and 0 to 1023 (mV, no row)
-     - 2.3, 1.8, 24
-     - 1.8, 1.3, 22
-     - 1.9, 1.3, 26
+     - 1.7, 1.0, 24.3
+     - 1.5, 1.0, 21.5
+     - 1.9, 1.2, 25.8
    * - Ramp 480 to 543 at 20 MHz, smallest landed step (at least 0.01 LSB)
-     - 0.979
-     - 0.963
      - 0.980
+     - 0.963
+     - 0.982
    * - Ramp, largest landed error (at most 1 LSB)
-     - 0.288
-     - 0.443
-     - 0.261
+     - 0.282
+     - 0.399
+     - 0.263
    * - Overhead supply current with the ramp running (at most 150 uA at tt)
-     - 30.9
-     - 27.6
-     - 40.9
+     - 31.0
+     - 27.7
+     - 41.3
    * - Model against transistors, largest \|DNL\|, worst of 4 seeds (within 0.1 LSB)
-     - 0.0090
-     - 0.0042
-     - 0.0668
+     - 0.0082
+     - 0.0031
+     - 0.0345
    * - Model's endpoint INL, worst of 4 seeds (at most 1 LSB, stretch)
-     - 0.43
-     - 0.47
-     - 0.33
-   * - Divider DNL that the core sets, worst of 10 seeds (at most 0.8 LSB, core)
-     - 0.339
-     - 0.384
-     - 0.293
+     - 1.03
+     - 1.17
+     - 0.84
+   * - Reference drains against n at code 512 (at most 1 mV, own row)
+     - 0.30
+     - 0.50
+     - 0.88
 
 The compliance sweep runs at ss_cold only, as the specification sets it. The reference pin current read 10.004
-to 10.010 uA in every run. The model's own row at tt without mismatch, which the model's planted fault aims
-at, read 0.0086 LSB against 0.8. The glitch has no row: its goal of 0.3 pC is met only by the upward carry at
-tt, and the other carries read 0.31 to 0.52 pC.
+to 10.011 uA in every run. The model's own row at tt without mismatch, which the model's planted fault aims
+at, read 0.0086 LSB against 0.8. The glitch has no row: its goal of 0.3 pC is met by the upward carry at tt and
+ff_hot, and the other carries read 0.36 to 0.51 pC. The settle bench holds 511 for 8 us before the carries, so
+that they start from a settled code (see the large steps below), and 1023 to 511 is read against the value
+8 us after its edge.
+
+Range 1
+~~~~~~~
+
+Range 1 runs one transistor sweep a corner without mismatch, its full scale and main-device Vsd over 10 seeds
+from the one-point full-scale deck, both carries through the register, the replica's offset, and the range
+change both ways. Its linearity over many seeds comes from the model (below). The rows are our own, with range
+0's bars, because the specification gives range 1 no limits.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Smallest step without mismatch (at least 0.01 LSB)
+     - 0.996
+     - 0.997
+     - 0.990
+   * - Largest \|DNL\| without mismatch (at most 0.8 LSB)
+     - 0.0036
+     - 0.0026
+     - 0.0098
+   * - Largest carry-step \|DNL\| without mismatch (at most 0.1 LSB)
+     - 0.0033
+     - 0.0020
+     - 0.0023
+   * - Endpoint INL without mismatch (LSB, no row)
+     - 0.055
+     - 0.040
+     - 0.081
+   * - Full-scale error against 79.921875 times the reference, range over 10 seeds (within 4 %)
+     - -1.13 to +0.51
+     - -1.39 to +0.62
+     - -0.96 to +0.39
+   * - Smallest main-device Vsd at code 1023, over 10 seeds (at least 120 mV)
+     - 325
+     - 207
+     - 350
+   * - 511 to 512 within 1 LSB of the clock edge (at most 25 ns)
+     - 18.2
+     - 21.9
+     - 17.3
+   * - 512 to 511 within 1 LSB (at most 25 ns)
+     - 21.7
+     - 20.9
+     - 24.4
+   * - Carry margin, both carries (at least 0.1 LSB)
+     - 0.52
+     - 0.52
+     - 0.50
+   * - Glitch charge over 25 ns, 511 to 512 and 512 to 511 (pC, no row)
+     - 0.14, 0.31
+     - 0.37, 0.25
+     - 0.12, 0.39
+   * - Reference drains against n at code 512 (at most 1 mV)
+     - 0.17
+     - 0.35
+     - 0.73
+   * - Range 0 to 1 at code 1023, within 1 LSB of range 1's operating point (at most 10 us)
+     - 3.77
+     - 3.36
+     - 4.25
+   * - Range 1 to 0 at code 1023, within 1 LSB of range 0's operating point (at most 10 us)
+     - 5.15
+     - 4.96
+     - 5.27
+   * - Distance from the operating point 10 us after each change, to range 1 and to range 0 (LSB, no row)
+     - 0.18, 0.14
+     - 0.19, 0.97
+     - 0.14, 0.22
+
+The range change is measured through the register at code 1023: range 0 to 1 and, 11 us later, back to 0, with
+the clock stopped after each edge, against each range's operating point with the drivers' inputs forced. Both
+directions approach the new value without overshoot at tt and ff_hot. At ss_cold the change back to range 0
+comes within 1 LSB at 4.96 us and then creeps to 0.97 LSB above range 0's operating point by 10 us, as vbc
+settles. In range 1 the main devices keep 207 mV of Vsd at worst, against 151 mV in range 0, because the
+cascodes run at half the current a cell with vbc at about the same level.
+
+.. image:: linearity_range1.png
+
+Range 1's DNL at the three corners without mismatch, on the extracted core, from the release run, drawn by
+doc/plots.py. Without mismatch every step stays within 0.01 LSB of one LSB, in a sawtooth that repeats every 64 codes.
 
 .. image:: linearity_tt.png
 
@@ -300,10 +389,31 @@ Full-scale current
 ------------------
 
 The full-scale current follows the reference. `make fullscale-seeds` (2026-12-21) solved code 1023 for 100
-fixed seeds at tt and at ss_cold on the extracted core with the repaired matrix and measured a sigma of
-0.80 % and 0.92 %, means within 0.16 % of the runs without mismatch, and a worst seed of +2.84 %, against the
-specification's 4 % (the full-scale seeds note has its three runs). The model's 300 seeds above give the same
-sigmas, 0.80 % and 0.92 %, and the same worst seed.
+fixed seeds at tt and at ss_cold, in both ranges, on the extracted core, and measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Sigma, tt and ss_cold
+     - Mean, tt and ss_cold
+     - Worst seed
+     - Without mismatch, tt and ss_cold
+   * - 0 (against 159.84375 times the reference)
+     - 0.79 %, 0.91 %
+     - +0.09 %, +0.09 %
+     - +2.16 % (ss_cold, seed 45)
+     - -0.003 %, -0.020 %
+   * - 1 (against 79.921875 times the reference)
+     - 0.69 %, 0.85 %
+     - +0.02 %, +0.02 %
+     - +1.84 % (ss_cold, seed 45)
+     - -0.001 %, -0.004 %
+
+Range 1's reference has twice the gate area, yet its spread is only about an eighth smaller. We read this as
+gm over I rising at half the current a finger, which takes back most of what the area gains. Both ranges stay
+well inside the specification's 4 % and the reference mirror's 1.2 % sigma budget. The full-scale seeds note
+has the earlier runs.
 
 The drawn core
 --------------
@@ -353,18 +463,25 @@ finger-by-finger netlist, in a fifth of the CPU time (hand runs of `signoff sim`
 Crossings of the ranges
 -----------------------
 
-The compliance, linearity and settle benches also ran without mismatch at ff with 1.62 V and 125 C, at ss with
-1.62 V, -40 C and low R and C, and at ff with 1.98 V, 125 C and high R and C (`make crossings`, 2026-12-21,
-extracted core, repaired matrix). Every figure met its row, the rows of our own included. The least margin
-was 512 to 511 at ff and 1.62 V, 22.7 ns against 25, where the lower switches' weak pull-up is weakest. The
-crossings note has the tables.
+The compliance, linearity, settle, range-change and replica benches also ran without mismatch, in both ranges
+where a bench has range 1 rows, at ff with 1.62 V and 125 C, at ss with 1.62 V, -40 C and low R and C, and at
+ff with 1.98 V, 125 C and high R and C (`make crossings`, 2026-12-21, extracted core). Every range 0 figure met
+its row. Two range 1 figures did not, and both stay listed in signoff/pending:
+
+* 512 to 511 in range 1 at ff with 1.62 V and 125 C takes 27.6 ns against 25, where the idle cascode charges
+  from n at half the current and the lower switches' weak pull-up opens them last (range 0 takes 22.7 ns
+  there).
+* Range 1 back to range 0 at ss with low R and C reads 11.0 us against 10. The output creeps to 1.6 LSB above
+  range 0's operating point while vbc and the idle cascodes' sources settle.
+
+The crossings note has the tables.
 
 Carries and large steps
 -----------------------
 
 The figures in this section come from the settle and ramp benches of the release run, and the 10 ns from the
 scratch deck named above. Within 25 ns of a carry the output does swing past the old code. At 511 to 512 the load current first dips by
-up to 174 LSB for about 2 ns, and at 512 to 511 it first rises by up to 25 LSB above the old code. Both are
+up to 174 LSB for about 2 ns, and at 512 to 511 it first rises by up to 25 LSB above the old code (range 0). Both are
 over within about 4 ns. What follows is in the step's own direction. After 511 to 512 the out cascode that
 turns on gives up part of its channel charge, and after 512 to 511 the cascode that goes idle charges from n,
 which takes current from the divider until its lower switch opens about 10 ns after the edge. The plot above
@@ -372,17 +489,19 @@ shows both.
 
 The idle cascodes end a few tens of mV short of n, because they charge while n itself is pulled down, and
 their keepers make up the difference over microseconds. The charge that vbc sees therefore does not cancel
-exactly between the cascode that goes idle and the one that turns on. vbc moves by up to 2.3 mV at a carry and
+exactly between the cascode that goes idle and the one that turns on. vbc moves by up to 1.9 mV at a carry and
 by up to 26 mV at 0 to 1023, and recovers as the keepers finish. At ss_cold, where the main devices have the
 least Vsd, that moves the output by a few tenths of an LSB for about a microsecond after a large step. It shows
-as the ramp's landing error (0.443 LSB at ss_cold, where the ramp starts 1 us after a step from 0 to 479) and
-as the large steps' settling above. The model leaves it out.
+as the ramp's landing error (0.399 LSB at ss_cold, where the ramp starts 1 us after a step from 0 to 479) and
+as the large steps' settling above. In range 1 the same tail is twice as large in LSB and lasts several
+microseconds, and it sets how long a range change takes. The model leaves it out.
 
 Supply current and area
 -----------------------
 
-The overhead current, everything from vdd except the 1.6 mA that goes to out or dump, is 30.9 uA at tt
-with the ramp running, against 150 uA (ramp bench, release run). The drawn core takes 46,827 um2. The other
+The overhead current, everything from vdd except the 1.6 mA that goes to out or dump, is 31.0 uA at tt
+with the ramp running in range 0, against 150 uA (ramp bench, release run). Range 1 adds no current to it:
+the vbc generator stays at 5 uA and the reference at 10 uA. The drawn core takes 46,827 um2. The other
 blocks are not drawn.
 
 Verilog-A model
@@ -409,19 +528,19 @@ fall_time_constant otherwise, and dump takes the rest of the 16 sources' current
    * - output_current_0 to output_current_15
      - A
      - each source at out, at 0 V on out
-     - 100.12 uA
+     - 100.07 uA
    * - divider_current_0 to divider_current_15
      - A
      - each source on the divider
-     - 100.12 uA
+     - 100.07 uA
    * - branch_current_32, _16, _8, _4, _2, _1
      - A
      - each divider branch with source 8 on the divider
-     - 50.01, 25.00, 12.50, 6.250, 3.125, 1.563 uA
+     - 49.99, 24.99, 12.49, 6.247, 3.124, 1.562 uA
    * - terminating_current
      - A
      - the terminating unit, always at dump
-     - 1.568 uA
+     - 1.567 uA
    * - output_conductance
      - S
      - each source at out
@@ -440,14 +559,14 @@ switches' leakage cancels, as it does between the transistor sweep's codes. That
 repair, because an idle low-Vt out switch now holds n's voltage off out (0.53 uA at code 0 at ff_hot
 without mismatch, release run), and it moves with V(out), which the model does not describe. The block runs
 read it into the branch currents, so the model's largest \|DNL\| at ff_hot stands further from the
-transistors' than at the other corners (0.0668 LSB at worst against 0.1). A transient from code 0 to 1023 and
+transistors' than at the other corners (0.0345 LSB at worst against 0.1 in the release run). A transient from code 0 to 1023 and
 back gives the two time constants. The bench then sweeps the compiled model through all 1024 codes into the
 same load, sweeps the transistors, and prints model.dnl_agreement_lsb, the difference of their largest
 \|DNL\|. It also prints the block runs' code-1023 current against the transistor sweep's, which differed by at
-most 0.3 pA in the release run, so the draws matched.
+most 2 pA in the release run, so the draws matched.
 
 Last, the bench steps the drivers' inputs from 511 to 512 and back, on the transistors and on the model, and
-prints each carry's time to within 1 LSB for both. At tt without mismatch the transistors took 14.2 ns
+prints each carry's time to within 1 LSB for both. At tt without mismatch the transistors took 14.1 ns
 and 17.0 ns, and the model, whose lag starts within 1 LSB of a 1 LSB step, 0 ns (model bench of the release
 run). The model leaves out what happens inside those nanoseconds: the carry glitch
 (an excursion of tens of LSB past the new code, in the step's direction, that decays in 15 to 20 ns), the
@@ -460,9 +579,11 @@ Its currents hold for the reference current of its block runs.
 Rows not met
 ------------
 
-Every binding row of the specification and every row of our own is met at every corner on the extracted
-core, and signoff/pending is empty. The stretch goal on the model's endpoint INL, which gates nothing, is met
-in the release run but not for every part (see the many-seed run above). The switches, cascodes, steering
+Every binding row of the specification and every row of our own, in both ranges, is met at every corner on
+the extracted core. The stretch goal on the model's endpoint INL, which gates nothing, is missed by one seed
+of four at ss_cold in the release run (1.17 LSB against 1) and by a few per cent of parts in the many-seed run
+above. Two range 1 figures miss their rows at the crossings of the ranges, outside the sign-off's corners
+(above), and stay listed in signoff/pending. The switches, cascodes, steering
 pairs, drivers and reference mirror are not drawn, and signoff therefore labels the DAC's rows as met on the
 schematic. One planted slip is not caught by any row: an out switch's n-well tied to out instead of to its
 source (tests/faults/out_switch_well_on_out.patch). It leaks every idle source into out, which bends INL by

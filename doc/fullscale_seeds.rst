@@ -100,3 +100,46 @@ it was. Its 200 seeded runs took 434 CPU seconds.
 
 The 200 seeded runs of the first two runs took 629 CPU seconds on the schematic and 321 on the extracted core (3.1 and 1.6 s each),
 counting signoff and ngspice together.
+
+Both ranges
+-----------
+
+With the second range the reference is 8 fingers in two groups of 4, and each group's replica now runs at the
+cascodes' current a cell, which moved the reference drain from 6 to 8 mV above n to within 0.9 mV. The target
+ran on 2026-12-21 with `JOBS=2` in both ranges on the extracted core, range 1 against 79.921875 times the
+measured reference current. Range 0's runs without mismatch came to -0.003 % and -0.020 % at tt and ss_cold,
+about 0.05 % and 0.26 % lower than before, which is the replica's correction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range 0, tt
+     - Range 0, ss_cold
+     - Range 1, tt
+     - Range 1, ss_cold
+   * - No mismatch (%)
+     - -0.003
+     - -0.020
+     - -0.001
+     - -0.004
+   * - Mean over 100 seeds (%)
+     - +0.088
+     - +0.086
+     - +0.015
+     - +0.016
+   * - Sigma (%)
+     - 0.795
+     - 0.914
+     - 0.695
+     - 0.849
+   * - Least and greatest seed (%)
+     - -1.72, +1.90
+     - -1.99, +2.16
+     - -1.46, +1.51
+     - -1.78, +1.84
+
+Every seed of both ranges is within 4 %, and both sigmas are under the 1.2 % budget. `signoff sim` also ran
+the ff_hot corner of the seeded rows (sigma 0.651 % in range 0 and 0.569 % in range 1). Its 600 seeded runs (three corners in
+both ranges) took 1020 CPU seconds, counting signoff and ngspice together, with other simulations sharing the
+machine.

@@ -35,51 +35,67 @@ current halves and every step is still positive by construction.
 
 ## Results
 
-The matched core (reference, 16 unit sources, 64 divider units and their dummies) is drawn in Magic in common
-centroid, with zero DRC errors and an LVS match, 46,827 um2. Every DAC figure below simulates that core from
-its extraction, with the other leaves (switches and cascodes, steering pairs, drivers, reference mirror) and
-the logic from their schematics, in ngspice, from the release run (`signoff run --release` on
-signoff/core.toml and signoff/rakmono.toml on a clean clone of this tree, 2026-12-21). Signoff labels the
-DAC's rows "met on the schematic", because those other leaves are not drawn. Mismatch rows take 10 fixed seeds
-at each corner, the model's rows 4. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and
-ff_hot (1.98 V, 125 C, low R and C). The datasheet has every figure by corner.
+The matched core (reference in two groups of 4 fingers, 16 unit sources, 64 divider units and their dummies) is
+drawn in Magic in common centroid, with zero DRC errors and an LVS match, 46,827 um2. Every DAC figure below
+simulates that core from its extraction, with the other leaves (switches and cascodes, steering pairs,
+drivers, reference mirror) and the logic from their schematics, in ngspice, from the release run (`signoff run
+--release` on signoff/core.toml and signoff/rakmono.toml on a clean clone of this tree, 2026-12-21). Signoff
+labels the DAC's rows "met on the schematic", because those other leaves are not drawn. Mismatch rows take 10
+fixed seeds at each corner, the model's rows 4. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R
+and C) and ff_hot (1.98 V, 125 C, low R and C). The datasheet has every figure by corner.
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| Every step positive (monotonic) | at least 0.01 LSB | 0.664 LSB | ss_cold, sample 1 | linearity | met, extracted core |
-| Largest \|DNL\|, over mismatch | at most 0.8 LSB | 0.336 LSB | ss_cold, sample 1 | linearity | met, extracted core |
-| Largest \|DNL\|, stretch | at most 0.5 LSB | 0.336 LSB | ss_cold, sample 1 | linearity | met, extracted core |
-| Code-1023 current against 159.84375 times the reference, over mismatch | within 4 % | +2.84 % | ss_cold, sample 4 | linearity | met, extracted core |
+| Every step positive (monotonic) | at least 0.01 LSB | 0.655 LSB | ss_cold, sample 5 | linearity | met, extracted core |
+| Largest \|DNL\|, over mismatch | at most 0.8 LSB | 0.345 LSB | ss_cold, sample 5 | linearity | met, extracted core |
+| Largest \|DNL\|, stretch | at most 0.5 LSB | 0.345 LSB | ss_cold, sample 5 | linearity | met, extracted core |
+| Code-1023 current against 159.84375 times the reference, over mismatch | within 4 % | -1.35 % | ff_hot, sample 9 | linearity | met, extracted core |
 | Code-1023 current change, out 0.2 to 0.8 V | at most 1 % | 0.0058 % | ss_cold | compliance | met, extracted core |
-| Ramp through the register rises on every code, tt | at least 0.01 LSB | 0.979 LSB | tt | ramp | met, extracted core |
+| Ramp through the register rises on every code, tt | at least 0.01 LSB | 0.980 LSB | tt | ramp | met, extracted core |
 | Ramp 480 to 543 at 20 MHz, smallest landed step | at least 0.01 LSB | 0.963 LSB | ss_cold | ramp | met, extracted core |
-| Ramp 480 to 543 at 20 MHz, largest landed error | at most 1 LSB | 0.443 LSB | ss_cold | ramp | met, extracted core |
-| Overhead supply current with the ramp running | at most 150 uA | 30.9 uA | tt | ramp | met, extracted core |
-| Code 511 to 512 within 1 LSB | at most 25 ns | 18.9 ns (14.3 at tt) | ss_cold | settle | met, extracted core |
-| Model against transistors, largest \|DNL\|, same corner and seed | within 0.1 LSB | 0.0668 LSB | ff_hot, sample 1 | model | met, model against extracted core |
-| Model endpoint INL over seeds, stretch | at most 1 LSB | 0.47 LSB | ss_cold, sample 3 | model | met, from the model |
+| Ramp 480 to 543 at 20 MHz, largest landed error | at most 1 LSB | 0.399 LSB | ss_cold | ramp | met, extracted core |
+| Overhead supply current with the ramp running | at most 150 uA | 31.0 uA | tt | ramp | met, extracted core |
+| Code 511 to 512 within 1 LSB | at most 25 ns | 19.8 ns (14.8 at tt) | ss_cold | settle | met, extracted core |
+| Model against transistors, largest \|DNL\|, same corner and seed | within 0.1 LSB | 0.0345 LSB | ff_hot, sample 4 | model | met, model against extracted core |
+| Model endpoint INL over seeds, stretch | at most 1 LSB | 1.17 LSB | ss_cold, sample 2 | model | missed (stretch, gates nothing) |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | Icarus | logic | met |
-| Routed logic: violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0, at least 0 | 0, 3.071 ns, 0.175 ns | sky130hd | flow | met |
+| Routed logic: violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0, at least 0 | 0, 3.067 ns, 0.094 ns | sky130hd | flow | met |
 | Divider DNL that the drawn core sets, over mismatch (core) | at most 0.8 LSB | 0.384 LSB | ss_cold, sample 9 | divider | met, extracted core |
 
-Rows of our own hold both carries at every corner: 512 to 511 within 1 LSB in at most 25 ns (worst 19.3 ns, at
-ff_hot), and from 25 ns after either carry's edge the output stays at least 0.1 LSB on the new code's side of
-the old-new midpoint (worst 0.42 LSB, at ss_cold). The largest carry step's \|DNL\| without mismatch, which
-shows whether n sits at the same voltage on every path, is held to 0.1 LSB (worst 0.0039 LSB). The main
-devices keep at least 120 mV of Vsd: 151 mV over the samples at code 1023 (ss_cold, sample 4), and 153 mV
-over the compliance sweep. The model's largest \|DNL\| at tt without mismatch, a row that the model's planted
-fault aims at, read 0.0086 LSB. Five planted faults (three in circuits, one in the layout, one in the logic)
-were each caught. A sixth slip, an out switch's well tied to out, is caught by no row and is kept as a listed
-miss (datasheet, Rows not met). `make crossings` met every row at the three crossings of the ranges.
-`make seeds` ran the model over 300 fixed seeds at tt and ss_cold on the repaired matrix: every seed met the
-monotonic, dnl (and its stretch) and fullscale rows, and 98.3 % and 97.0 % met the model's INL stretch goal.
-`make fullscale-seeds` measured a full-scale sigma of 0.80 % at tt and 0.92 % at ss_cold over 100 seeds.
-CI took 24.2 minutes and 95.1 CPU-minutes on 8 cores in one run, and 31.0 minutes and 120.0 CPU-minutes in
-the next, with nothing else of ours running (`.ci/run` on clean clones, with an empty HOME and Debian's python3
-first on PATH, 2026-12-21). The second run's tree differed only in comments and documents, and its rows were
-identical, so the machine's speed varied; the 30-minute aim on 8 cores is met in one and missed in the other.
+Range 1 (799.2 uA at code 1023, 0.78125 uA a step) has rows of our own, with range 0's bars, because the
+specification gives it no limits:
 
-`signoff/pending`, which CI prints, lists the rows not met and the parts not built. It is empty.
+| Row of our own, range 1 | Limit | Worst figure | Where | Bench |
+|---|---|---|---|---|
+| Every step positive, without mismatch | at least 0.01 LSB | 0.990 LSB | ff_hot | linearity |
+| Largest \|DNL\| and largest carry deviation, without mismatch | at most 0.8 and 0.1 LSB | 0.0098 and 0.0033 LSB | ff_hot, tt | linearity |
+| Code-1023 current against 79.921875 times the reference, over mismatch | within 4 % | -1.39 % | ss_cold, sample 10 | fullscale |
+| Smallest main-device Vsd at code 1023, over mismatch | at least 120 mV | 207 mV | ss_cold, sample 1 | fullscale |
+| 511 to 512 and 512 to 511 within 1 LSB | at most 25 ns | 21.9 and 24.4 ns | ss_cold, ff_hot | settle |
+| Carry margin past the old-new midpoint from 25 ns | at least 0.1 LSB | 0.50 LSB | ff_hot | settle |
+| Range 0 to 1 and 1 to 0 at code 1023, within 1 LSB of the new operating point | at most 10 us | 4.25 and 5.27 us | ff_hot | range_step |
+| Reference drains against n, code 512 (both ranges) | at most 1 mV | 0.88 mV (range 0), 0.73 mV | ff_hot | replica |
+
+Rows of our own in range 0 hold both carries at every corner: 512 to 511 within 1 LSB in at most 25 ns (worst
+19.0 ns, at ff_hot), and from 25 ns after either carry's edge the output stays at least 0.1 LSB on the new
+code's side of the old-new midpoint (worst 0.39 LSB, at ss_cold). The largest carry step's \|DNL\| without
+mismatch, which shows whether n sits at the same voltage on every path, is held to 0.1 LSB (worst 0.0039 LSB).
+The main devices keep at least 120 mV of Vsd: 151 mV over the samples at code 1023 (ss_cold, sample 1), and
+153 mV over the compliance sweep. The model's largest \|DNL\| at tt without mismatch, a row that the model's
+planted fault aims at, read 0.0086 LSB. Six planted faults (three in circuits, one in the layout, two in the
+logic, one of them range driven past its flip-flop) were each caught. A seventh slip, an out switch's well
+tied to out, is caught by no row and is kept as a listed miss (datasheet, Rows not met).
+
+`make crossings` met every range 0 row at the three crossings of the ranges, and missed two range 1 rows, which
+signoff/pending lists: 512 to 511 at ff with 1.62 V and 125 C (27.6 ns) and the change back to range 0 at ss
+with low R and C (11.0 us). `make fullscale-seeds` measured a full-scale sigma of 0.79 % at tt and 0.91 % at
+ss_cold over 100 seeds in range 0, and 0.69 % and 0.85 % in range 1. `make seeds` ran the model over 300 fixed
+seeds at tt and ss_cold in both ranges (SEEDS_RESULT).
+
+CI_RESULT
+
+`signoff/pending`, which CI prints, lists the rows not met and the parts not built: the two range 1 crossing
+misses above.
 
 ## Use
 
@@ -108,7 +124,8 @@ extracted` writes its extraction for the benches. `make model` compiles the Veri
 runs the OpenROAD flow of the logic, `make logic-sim` the Icarus bench and `make logic-smoke` the gate netlist
 at transistor level. Outside CI, `make crossings` runs the shortest benches at the crossings of the ranges,
 `make fullscale-seeds` the code-1023 current over 100 seeds at tt and ss_cold, and `make seeds` the model's
-linearity over 300 seeds at both. CI runs `.ci/run`.
+linearity over 300 seeds at both, each in both ranges. A bench runs in range 1 with `signoff sim
+signoff/rakmono.toml BENCH --at range=1`. CI runs `.ci/run`.
 
 ## Layout of the repository
 

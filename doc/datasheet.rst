@@ -345,10 +345,11 @@ Linearity over many seeds, from the model
 
 The sign-off's 10 seeds a corner are too few for the share of parts that meet a row. `make seeds` takes the
 model's block runs and its 1024-code sweep, without the transistor sweep, over 300 fixed seeds at tt and at
-ss_cold on the extracted core with the repaired matrix (6.2 CPU-seconds a seed, 62 CPU-minutes in all,
-2026-12-21). The figures come from the model. Its agreement with the transistors on largest \|DNL\| was last
-measured in the release run, within 0.009 LSB at tt and 0.004 LSB at ss_cold. Seeds 1 to 300 are the same at both corners, so the two columns are 300 draws
-at two corners, not 600 draws.
+ss_cold in each range, on the extracted core, each range's model taking its parameters from block runs in that
+range (1200 runs, 94 CPU-minutes in all, 2026-12-21). The figures come from the model. Its agreement with the
+transistors on largest \|DNL\| was measured in range 0 in the release run, within 0.008 LSB at tt and 0.003 LSB
+at ss_cold. Seeds 1 to 300 are the same at both corners, so each range's columns are 300 draws at two corners,
+not 600 draws.
 
 .. list-table::
    :header-rows: 1
@@ -358,27 +359,48 @@ at two corners, not 600 draws.
      - tt mean, sigma, worst
      - ss_cold mean, sigma, worst
      - Seeds meeting (tt, ss_cold)
-   * - Largest \|DNL\| (LSB)
-     - 0.145, 0.069, 0.409
-     - 0.163, 0.078, 0.458
+   * - Range 0, largest \|DNL\| (LSB)
+     - 0.152, 0.076, 0.420
+     - 0.173, 0.086, 0.470
      - dnl (0.8): 100 %, 100 %. Stretch (0.5): 100 %, 100 %
-   * - Smallest step (LSB)
-     - 0.903, 0.063, 0.622
-     - 0.888, 0.072, 0.566
+   * - Range 0, smallest step (LSB)
+     - 0.897, 0.066, 0.622
+     - 0.881, 0.076, 0.566
      - monotonic (0.01): 100 %, 100 %
-   * - Endpoint INL (LSB)
-     - 0.532, 0.167, 1.185
-     - 0.611, 0.192, 1.355
-     - model_inl stretch (1): 98.3 %, 97.0 %
-   * - Full-scale error (%)
-     - -0.002, 0.804, +2.323
-     - +0.185, 0.919, +2.841
+   * - Range 0, endpoint INL (LSB)
+     - 0.526, 0.164, 1.025
+     - 0.604, 0.189, 1.168
+     - model_inl stretch (1): 99.7 %, 96.0 %
+   * - Range 0, full-scale error (%)
+     - -0.004, 0.782, -2.25
+     - -0.019, 0.899, -2.58
      - fullscale (4 %): 100 %, 100 %
+   * - Range 1, largest \|DNL\| (LSB)
+     - 0.198, 0.099, 0.545
+     - 0.229, 0.114, 0.624
+     - 0.8: 100 %, 100 %. Stretch (0.5): 99.3 %, 96.7 %
+   * - Range 1, smallest step (LSB)
+     - 0.866, 0.086, 0.507
+     - 0.843, 0.101, 0.423
+     - 0.01: 100 %, 100 %
+   * - Range 1, endpoint INL (LSB)
+     - 0.613, 0.188, 1.17
+     - 0.742, 0.229, 1.43
+     - stretch (1): 95.7 %, 85.3 %
+   * - Range 1, full-scale error against 79.921875 times the reference (%)
+     - -0.014, 0.691, +1.81
+     - -0.019, 0.844, +2.20
+     - 4 %: 100 %, 100 %
+
+Every seed of both ranges is monotonic, within 0.8 LSB of DNL and within 4 % of full scale. Range 1's DNL
+spread is about 1.3 times range 0's, which divider units at half the current and lower overdrive lead one to
+expect, and 3.3 % of its parts at ss_cold miss the 0.5 LSB stretch. Its INL, which the main devices' matching sets, misses
+the 1 LSB stretch goal in 15 % of parts at ss_cold.
 
 .. image:: model_seeds.png
 
-Largest \|DNL\| and endpoint INL from the model over the 300 seeds, with the stretch goals dashed, drawn by
-rakmono/seeds.py from `make seeds`.
+Largest \|DNL\| and endpoint INL from the model over the 300 seeds in each range, with the stretch goals
+dashed, drawn by rakmono/seeds.py from `make seeds`.
 
 The model leaves out one effect that the transistors show without mismatch. At tt the transistor sweep bows
 the top two segments by up to 0.05 LSB of INL (the steps within segment 15 grow from 0.9993 to 1.0007 LSB),

@@ -90,7 +90,9 @@ tied to out, is caught by no row and is kept as a listed miss (datasheet, Rows n
 signoff/pending lists: 512 to 511 at ff with 1.62 V and 125 C (27.6 ns) and the change back to range 0 at ss
 with low R and C (11.0 us). `make fullscale-seeds` measured a full-scale sigma of 0.79 % at tt and 0.91 % at
 ss_cold over 100 seeds in range 0, and 0.69 % and 0.85 % in range 1. `make seeds` ran the model over 300 fixed
-seeds at tt and ss_cold in both ranges (SEEDS_RESULT).
+seeds at tt and ss_cold in both ranges: every seed met the monotonic, dnl and fullscale rows, the DNL stretch
+held for 100 % of seeds in range 0 and 99.3 % and 96.7 % in range 1, and the model's INL stretch for 99.7 % and
+96.0 % in range 0 and 95.7 % and 85.3 % in range 1 (tt and ss_cold).
 
 CI_RESULT
 

@@ -18,6 +18,13 @@ ANALOG_PINS = (Path(__file__).with_name("analog_pins.spice")).read_text()
 # out is lowered by this much at code 1023 for the output conductance, which keeps it above 0.3 V
 CONDUCTANCE_STEP = 0.4
 
+# The block runs leave out device bypass and raise the iteration limit itl1 to 500, because each of their
+# points jumps to an unrelated state. With bypass, 134 of the 600 range 0 runs of the many-seed study landed
+# on false operating points (tens of mA at out, hundreds into dump) that no device carried. Without it, one
+# run still fell back to a transient operating point once gmin and source stepping had failed. With both
+# changes all 139 such runs solved every state without stepping, for about 2 s more CPU a run (6 s against 4).
+BLOCK_OPTIONS = ".option reltol=1e-6 abstol=1e-13 vntol=1e-9 klu itl1=500"
+
 # The step run goes from code 0 to 1023 and, once that has settled, back to 0: the same swing both
 # ways, so that the two time constants differ only by the direction. Each is a 63 % crossing of a
 # 1023-LSB step, which reltol 1e-4 resolves: at tt without mismatch, reltol 1e-5 moved the rising one by
@@ -98,7 +105,7 @@ def state_drive(vdd):
 def blocks_deck(vdd, rng):
     last = len(model.block_states()) - 1
     return circuit("rakmono block runs for the model's parameters", state_drive(vdd), rng) + "\n".join([
-        decks.STATIC_OPTIONS, ".control", "save i(vout) i(vdump) i(viref) v(out)", *decks.SWEEP_MODE,
+        BLOCK_OPTIONS, ".control", "save i(vout) i(vdump) i(viref) v(out)", *decks.SWEEP_MODE,
         f"dc vstate 0 {last} 1",
         "let iout = i(vout)", "let idump = i(vdump)", "let iref = i(viref)",
         "set wr_singlescale", "set wr_vecnames", "wrdata blocks.dat iout idump iref v(out)",

@@ -13,6 +13,10 @@ SOURCES = 16
 WEIGHTS = (32, 16, 8, 4, 2, 1)
 FINE_BITS = 6
 
+# Every state sends all 16 sources to out or dump, so their sum moves only with the sources' output
+# conductance, by at most 1.4e-4 of it in the many-seed runs. A false operating point moves it by far more.
+BALANCE = 1e-3
+
 # Source whose divider state gives the seven branch currents. Every source feeds the same 64 units,
 # and the branch shares moved by less than 2e-6 (1e-4 LSB) from source to source when all 16 were
 # run at tt, seed 1.
@@ -87,6 +91,18 @@ def parameters(blocks, conductance):
         raise DataError(f"{blocks}: state column does not count 0 to {count - 1}")
     _, full, full_voltage = read_columns(conductance, 3, rows=2)
     at = lambda values, name: values[STATES[name]]
+
+    # out and dump together in every state, and code 1023 at both of the conductance run's out voltages
+    total = current + dump
+    middle = np.median(total)
+    worst = int(np.argmax(np.abs(total - middle)))
+    if not abs(total[worst] - middle) <= BALANCE * middle:
+        raise DataError(f"{blocks}: state {worst} sends {total[worst] * 1e6:.6g} uA to out and dump, the states'"
+                        f" median {middle * 1e6:.6g} uA, so its operating point is false")
+    far = int(np.argmax(np.abs(full - current[FULLSCALE])))
+    if not abs(full[far] - current[FULLSCALE]) <= BALANCE * current[FULLSCALE]:
+        raise DataError(f"{conductance}: code 1023 gives {full[far] * 1e6:.6g} uA at {full_voltage[far]:.3g} V,"
+                        f" the block runs {current[FULLSCALE] * 1e6:.6g} uA, so an operating point is false")
 
     # out falls by the step of its series source; a rising current means a positive conductance
     span = full_voltage[0] - full_voltage[1]

@@ -15,8 +15,8 @@ REFERENCE = 10e-6
 
 # a DAC with known currents, every one different so that a swapped state or a factor of 2 shows
 OUTPUT = 100e-6 * (1 + 0.01 * np.arange(SOURCES))
-DIVIDER = 100e-6 * (1 - 0.004 * np.arange(SOURCES))
-DUMPED = OUTPUT * 1.002
+DIVIDER = OUTPUT * (1 - 2e-4 * np.arange(1, SOURCES + 1) / SOURCES)
+DUMPED = OUTPUT * 1.0002
 SHARE = {32: 0.50, 16: 0.26, 8: 0.12, 4: 0.065, 2: 0.031, 1: 0.0155}
 TERMINATING = 1 - sum(SHARE.values())
 CONDUCTANCE = 3e-9
@@ -109,6 +109,47 @@ def test_missing_block_runs_fail(tmp_path, cli):
     result = cli("model", tmp_path / "nofile.dat", conductance)
     assert result.returncode != 0
     assert "cannot read" in result.stderr
+
+
+def shift_state(blocks, shifts):
+    """Move the output current of some states, {state: share of the total}, as a false operating point does."""
+    rows = np.loadtxt(blocks, skiprows=1)
+    for state, share in shifts.items():
+        rows[state, 1] += share * (rows[state, 1] + rows[state, 2])
+    write(blocks, ["v-sweep", "iout", "idump", "iref", "v(out)"], rows)
+
+
+@pytest.mark.parametrize("shifts, state", [
+    ({10: 2e-3, 30: -3e-3}, 30),
+    ({10: 3e-3, 30: -2e-3}, 10),
+    ({model.FULLSCALE: 2e-3}, model.FULLSCALE),
+    ({0: 40.0}, 0),
+])
+def test_false_operating_point_fails(tmp_path, shifts, state):
+    """A state whose out and dump currents stray from the others' by twice the tolerance fails, the farther
+    of two named."""
+    blocks, conductance = block_runs(tmp_path)
+    shift_state(blocks, shifts)
+    with pytest.raises(DataError, match=rf"state {state} sends .* uA to out and dump, .* operating point is false"):
+        model.parameters(blocks, conductance)
+
+
+def test_small_stray_passes(tmp_path):
+    blocks, conductance = block_runs(tmp_path)
+    shift_state(blocks, {10: 0.5e-3, 30: -0.5e-3})
+    values, _, _ = model.parameters(blocks, conductance)
+    assert values["output_current_0"] == pytest.approx(OUTPUT[0] - SOURCE_LEAKAGE[0], rel=1e-9)
+
+
+@pytest.mark.parametrize("row", [0, 1])
+def test_false_conductance_point_fails(tmp_path, row):
+    """Either point of the conductance run at 60 mA and 1.3 V, as the false operating points read, fails."""
+    blocks, conductance = block_runs(tmp_path)
+    rows = np.loadtxt(conductance, skiprows=1)
+    rows[row, 1:] = [0.06, 1.3]
+    write(conductance, ["v-sweep", "iout", "v(out)"], rows)
+    with pytest.raises(DataError, match=r"code 1023 gives 60000 uA at 1.3 V, .* operating point is false"):
+        model.parameters(blocks, conductance)
 
 
 def test_negative_conductance_fails(tmp_path):
@@ -573,6 +614,13 @@ def test_bench_drives_range_in_every_transistor_deck(bench, monkeypatch, rng):
         decoded_included = bool(re.search(r"^\.include \S+/benches/decoded\.spice$", text, re.M))
         assert (drive in text and "rrange_n srange_n range_n 1k" in text) != decoded_included, name
         assert re.search(r"^\+ range_n rakmono_analog$", text, re.M), name
+
+
+def test_bench_block_runs_without_bypass(bench):
+    bench.main([])
+    options = [line for line in bench.written["blocks"].splitlines() if line.startswith(".option")]
+    assert options and not any("bypass" in line for line in options)
+    assert re.search(r"reltol=1e-6 .*abstol=1e-13", options[0])
 
 
 def test_bench_static_leaves_transients_out(bench, capsys):

@@ -156,3 +156,30 @@ model_agreement at ff_hot with 0.0988 LSB against 0.1, because the leakage moves
 runs read into the branch currents and the model does not describe. The switches are now 24 cells of W 2 um,
 L 0.5 um, which drop 79 mV at 100 uA at ss_cold against 68 mV and leak 38 nA. Settling did not move by more
 than 0.7 ns at any corner (settle bench in `signoff sim` on a copy of each matrix).
+
+Model bench lost its operating point with the range pin
+-------------------------------------------------------
+
+When range_n became the last driver input of rakmono_analog, the model bench still drove only the 60 select
+and bit lines. Its block runs left range_n floating, and the operating point of `signoff sim` of the model
+bench at tt failed (singular matrix at the divider's branch nodes) and fell back to a transient one, which the
+bench refuses. The decks that include the decoded drivers' inputs also lacked the range parameter that those
+inputs now read. Every transistor deck of the bench now sets the range from SIGNOFF_RANGE and drives range_n
+from it, the block runs through the same expression as the decoded inputs. The devices and their order are
+unchanged, so a seed still gives the block runs and the transistor sweep the same draws (draw_check_na read
+0 nA in range 0 and at most 0.00001 nA in range 1, at tt without mismatch and for seeds 1 and 2).
+
+Device bypass gave the block runs false operating points
+--------------------------------------------------------
+
+The first `make seeds` in both ranges lost 134 of its 600 range 0 runs at tt and ss_cold, and five more gave
+figures of tens to a thousand LSB. In those runs some block-run states, or a point of the conductance run,
+read tens of mA at out and hundreds of mA into dump with out near 1.3 V, while vbc sat at 1.37 V and every
+driver output near 0.5 V. No device carried that current. The same state solved alone without device bypass
+gave the proper 1.6 mA. We take it that bypass let Newton accept stale device currents after gmin stepping,
+on points that each jump to an unrelated state. Range 1 lost no run. Without bypass one run still fell back to a
+transient operating point after gmin and source stepping had failed. The block runs now run without bypass
+and with itl1 at 500, which solved all 139 affected runs without any stepping, at about 6 CPU-seconds a run
+against 4. The bench also refuses block runs in which out and dump together stray by more than 0.1 % from the
+states' median, or in which code 1023 in the conductance run strays that far from the block runs' (the
+proper runs stay within 0.014 %).

@@ -24,7 +24,7 @@ held at n by the replicas below} 480 -600 0 0 0.25 0.25 {}
 T {replica switch at a tenth of a source's current,
 W 2.6 rather than 2.4 because one narrow finger
 sits higher in threshold than the switch's 6 um
-fingers; ref then lands within 0.8 mV of n_i} 480 -470 0 0 0.25 0.25 {}
+fingers; ref then lands within 0.9 mV of n_i} 480 -470 0 0 0.25 0.25 {}
 T {replica cascode, 6 divider cells and two
 strings of 5 in series, 6.4 cells at 10 uA, so
 exactly the cascodes' 1.5625 uA a cell; 6 cells

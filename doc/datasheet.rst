@@ -346,7 +346,7 @@ Linearity over many seeds, from the model
 The sign-off's 10 seeds a corner are too few for the share of parts that meet a row. `make seeds` takes the
 model's block runs and its 1024-code sweep, without the transistor sweep, over 300 fixed seeds at tt and at
 ss_cold in each range, on the extracted core, each range's model taking its parameters from block runs in that
-range (1200 runs, 94 CPU-minutes in all, 2026-12-21). The figures come from the model. Its agreement with the
+range (1200 runs, 135 CPU-minutes in all, 2026-12-21). The figures come from the model. Its agreement with the
 transistors on largest \|DNL\| was measured in range 0 in the release run, within 0.008 LSB at tt and 0.003 LSB
 at ss_cold. Seeds 1 to 300 are the same at both corners, so each range's columns are 300 draws at two corners,
 not 600 draws.

@@ -57,19 +57,21 @@ Normal operation
 The code on code[9:0] is decoded and registered on the rising edge of clk. A carry from one segment to the
 next is the slowest single-code step. At tt the output is within 1 LSB of the new current 14.8 ns after the
 edge going up (511 to 512) and 17.3 ns going down (512 to 511), and at worst 19.8 ns and 19.0 ns over the
-corners. In range 1 the carries take 18.2 and 21.7 ns at tt, and at worst 21.9 and 24.4 ns. From 25 ns after either carry's edge until the next edge, the output stays on the new code's side of
-the midpoint between the old and new currents by at least 0.39 LSB, so a loop that samples 25 ns or more after
-its clock edge never sees a step backward. Each carry carries a glitch in its own direction. The net charge of
+corners. In range 1 the carries take 18.2 and 21.7 ns at tt, and at worst 21.9 and 24.4 ns. From 25 ns after
+either carry's edge until the next edge, the output stays on the new code's side of the midpoint between the
+old and new currents by at least 0.39 LSB, so a loop that samples 25 ns or more after its clock edge never
+sees a step backward. Each carry carries a glitch in its own direction. The net charge of
 the output's error over the first 25 ns is 0.13 pC going up and 0.42 pC going down at tt, and at most
 0.51 pC over the corners and ranges, against a goal of 0.3 pC (settle bench of the release run).
 
 A large step settles more slowly. 0 to 1023 comes within 1 LSB in 511 ns at tt and 762 ns at worst, and
 1023 to 511 in 16 ns and 19 ns at worst, each against the value at the end of its hold. vbc falls by up to
-26 mV at 0 to 1023 and recovers over several microseconds. In range 1, whose LSB is half as large, 0 to 1023
-is still more than 1 LSB from its final value when the next edge comes 1 us later, and the tail of 1023 to 511
-is still 0.5 LSB at 1 us at tt, which is why the settle bench holds 511 for 8 us before the carries. We read this as the idle cascodes that the step leaves a few tens of mV short of their source's n
-recharging through their keepers, because a vbc generator at four times the current did not shorten it (settle
-bench on a scratch copy at tt and ss_cold). rst_n low clears the register to code 0 at once, with no clock.
+26 mV at 0 to 1023 and recovers over several microseconds. We read this as the idle cascodes that the step
+leaves a few tens of mV short of their source's n recharging through their keepers, because a vbc generator
+at four times the current did not shorten it (settle bench on a scratch copy at tt and ss_cold). In range 1,
+whose LSB is half as large, 0 to 1023 is still more than 1 LSB from its final value when the next edge comes
+1 us later, and the tail of 1023 to 511 is still 0.5 LSB at 1 us at tt, which is why the settle bench holds 511
+for 8 us before the carries. rst_n low clears the register to code 0 at once, with no clock.
 
 The output current is 1.5625 uA a code for a 10 uA reference, so it scales with the current sunk from iref
 (159.84375 times it at code 1023). out must stay between 0.2 and 0.8 V. The current that is not at out flows

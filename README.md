@@ -97,10 +97,11 @@ held for 100 % of seeds in range 0 and 99.3 % and 96.7 % in range 1, and the mod
 CI took 29.6 minutes and 120.7 CPU-minutes on 8 cores (`.ci/run` on a clean clone of f42f902, with an empty HOME
 and Debian's python3 first on PATH, 2026-12-21), with 216 pytest tests passed and both configurations signed
 off. Its table of rows equals the release run's in every worst figure and place. Later commits changed only
-documents. The 30-minute aim on 8 cores is met with 24 seconds to spare, and range 1 added about 22 CPU-minutes.
+documents and added a line for the unbuilt detector loop to signoff/pending, which signoff reads as the
+project's own. The 30-minute aim on 8 cores is met with 24 seconds to spare, and range 1 added about 22 CPU-minutes.
 
 `signoff/pending`, which CI prints, lists the rows not met and the parts not built: the two range 1 crossing
-misses above.
+misses above and the detector loop.
 
 ## Use
 

@@ -128,9 +128,10 @@ own at 1 mV). The reference's mismatch is common to all 16 sources and sets the 
 current, which is why the finger was scaled in W and L together from the first cut's W 14 um, L 1 um.
 
 The cascode bias vbc follows 0.3 V plus a unit cell's Vsg below vdd, from a 5 uA copy through two source
-fingers (four at range 1's half current a finger), and comes down to about 90 mV at ss_cold. Its three cells
-stay the same in both ranges, so vbc moves by under 20 mV at a range change and the cascodes' sources sit lower
-in range 1, which the main devices take as headroom. vbc carries 200 pF of pfet gate to vdd.
+fingers (four at range 1's half current a finger), and comes down to 88 mV at ss_cold in range 0 and 93 mV in
+range 1. Its three cells stay the same in both ranges, so vbc sits 5 to 18 mV apart between the ranges over the
+corners and the cascodes' sources sit lower in range 1, which the main devices take as headroom (operating
+points at code 512 on the schematic leaves, from a scratch deck in `signoff sim`, 2026-12-21). vbc carries 200 pF of pfet gate to vdd.
 
 Each switch gate has its own inverter. The divider switches and the steering pairs turn on fast and off slowly,
 so a new path is on before the old one opens and n never floats. The low-Vt switches' inverters pull up with

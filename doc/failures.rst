@@ -191,9 +191,10 @@ the idle cascodes' sources trailed n by up to 45 mV through their keepers. Going
 rose 1.65 LSB above range 0's operating point at 8 us and was still 1.45 LSB above it 11 us after the edge, so
 the change read 11.0 us against 10 (range-change bench at ss_cold on the extracted core, and a probe of the same
 deck with vbc, vbp, n and an idle dump cascode's source saved). A generator at four times the current settled
-in 6.9 us but draws 30 uA more, past the reference mirror's 30 uA budget. Keeping the generator's
-3 cells in both ranges leaves vbc within 5 to 18 mV between the ranges, and the change back to range 0 now
-comes within 1 LSB in 5.0 us at ss_cold (same deck). In range 1 the cascodes' sources then sit about 45 mV
+in 6.9 us in the same probe, with its devices scaled by hand in the probe's netlist, but draws 30 uA more, past
+the reference mirror's 30 uA budget. Keeping the generator's 3 cells in both ranges leaves vbc within 5 to
+18 mV between the ranges (operating points at code 512 from a scratch deck in `signoff sim`), and the change
+back to range 0 now comes within 1 LSB in 5.0 us at ss_cold (range-change bench, extracted core). In range 1 the cascodes' sources then sit about 45 mV
 lower, which the main devices take as Vsd (207 mV at worst at ss_cold, over 10 seeds).
 
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Matched core: reference, unit sources and divider units} -100 -1000 0 0 0.5 0.5 {}
-T {finger W 14 L 2 at 2.5 uA, the first cut's W 14 L 1 finger scaled in W and L
+T {finger W 14 L 2 at 2.5 uA (1.25 uA in range 1), the first cut's W 14 L 1 finger scaled in W and L
 so its current density, overdrive (about 0.1 V) and Vdsat stay put
 reference group A, 4 fingers always in the mirror at 10 uA: each group 112 um2,
 sigma(Vt) 0.55 mV, about 0.9 % of current} 280 -880 0 0 0.25 0.25 {}

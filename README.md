@@ -94,11 +94,12 @@ seeds at tt and ss_cold in both ranges: every seed met the monotonic, dnl and fu
 held for 100 % of seeds in range 0 and 99.3 % and 96.7 % in range 1, and the model's INL stretch for 99.7 % and
 96.0 % in range 0 and 95.7 % and 85.3 % in range 1 (tt and ss_cold).
 
-CI took 29.6 minutes and 120.7 CPU-minutes on 8 cores (`.ci/run` on a clean clone of f42f902, with an empty HOME
-and Debian's python3 first on PATH, 2026-12-21), with 216 pytest tests passed and both configurations signed
-off. Its table of rows equals the release run's in every worst figure and place. Later commits changed only
-documents and added a line for the unbuilt detector loop to signoff/pending, which signoff reads as the
-project's own. The 30-minute aim on 8 cores is met with 24 seconds to spare, and range 1 added about 22 CPU-minutes.
+CI took 21.8 minutes and 103.6 CPU-minutes on 8 cores (`.ci/run` on a clean clone of 3cb3243, with an empty
+HOME and Debian's python3 first on PATH, 2026-12-21, nothing else of ours running), with 216 pytest tests
+passed and both configurations signed off. An earlier clean-clone run of f42f902, while other jobs still
+shared the machine, took 29.6 minutes and 120.7 CPU-minutes. Both runs' tables of rows equal the release run's
+in every worst figure and place. Range 1 adds about 22 CPU-minutes, estimated from the per-run CPU that `make
+crossings` printed at tt. Only this paragraph changed after the later run.
 
 `signoff/pending`, which CI prints, lists the rows not met and the parts not built: the two range 1 crossing
 misses above and the detector loop.

@@ -1,4 +1,4 @@
-"""Settling of the output through the register: the large steps, and the carry 511 to 512 and back."""
+"""Settling of the output through the register: large steps, the drop to 511, and the carries 511/512 and 31/32."""
 
 import argparse
 import math
@@ -8,24 +8,46 @@ import numpy as np
 
 from rakmono.sweep import DataError, mean_over, read_transient, report, rising_edges
 
-CODES = (0, 1023, 511, 512, 511)
+CODES = (0, 1023, 511, 512, 511, 31, 32, 31, 1023, 0)
+# tag of the step at each edge after the first
+TAGS = ("up_0_1023", "drop_1023_511", "rise_511_512", "fall_512_511", "down_511_31", "rise_31_32", "fall_32_31",
+        "up_31_1023", "down_1023_0")
+LARGE_UP, DROP, LARGE_DOWN = 1, 2, 9
+
 HOLD = 1e-6
+# The deck holds most codes for exactly 1 us, and the clock crossings move by picoseconds with the buffer's
+# delay and the time step, so a hold is accepted down to 1 ns short of its length.
+HOLD_SLACK = 1e-9
+# a tail is read 1 us after its edge, so its edge must be held long enough to give a final value after that
+TAIL_AFTER = 1e-6
+TAIL_HOLD = 2e-6
 HELD_BEFORE_EDGE = 1e-9
-TAIL_AFTER = 0.5e-6
+
 GLITCH_WINDOW = 25e-9
 GLITCH_POINTS = 20
 # the margin is read from 25 ns after the carry's edge to the next; a 10 ns maximum step gives about 97
 MARGIN_START = 25e-9
 MARGIN_POINTS = 50
+PEAK_POINTS = 50
 
-# edge index of each step, and its name in the error messages
-STEP_UP, STEP_DOWN, RISE, FALL = 1, 2, 3, 4
-STEPS = {STEP_UP: "0 to 1023", STEP_DOWN: "1023 to 511", RISE: "511 to 512", FALL: "512 to 511"}
+# prefix, rise and fall edge, and the names of their settle times
+CARRIES = (("", 3, 4, "settle_ns", "carry_fall_settle_ns"),
+           ("div_", 6, 7, "div_settle_ns", "div_fall_settle_ns"))
+CARRY_FIGURES = ("{p}rise_margin_lsb", "{p}fall_margin_lsb", "{p}rise_backward_lsb", "{p}fall_backward_lsb",
+                 "{p}rise_glitch_pc", "{p}fall_glitch_pc", "vbc_{p}rise_mv", "vbc_{p}fall_mv")
 
-NAMES = ("rise_lsb", "fall_lsb", "settle_ns", "fall_settle_ns", "step_up_settle_ns", "step_down_settle_ns",
-         "rise_margin_lsb", "fall_margin_lsb", "carry_margin_lsb", "rise_backward_lsb", "fall_backward_lsb",
-         "rise_glitch_pc", "fall_glitch_pc", "vbc_rise_mv", "vbc_fall_mv", "vbc_step_up_mv",
-         "vbc_step_down_mv", "drop_tail_lsb")
+NAMES = (
+    "rise_lsb", "fall_lsb", "settle_ns", "carry_fall_settle_ns",
+    *(name.format(p="") for name in CARRY_FIGURES),
+    "div_rise_lsb", "div_fall_lsb", "div_settle_ns", "div_fall_settle_ns",
+    *(name.format(p="div_") for name in CARRY_FIGURES),
+    "fall_settle_ns", "carry_margin_lsb",
+    "large_up_settle_ns", "large_down_settle_ns", "large_settle_ns", "large_up_tail_lsb", "large_down_tail_lsb",
+    "vbc_large_up_mv", "vbc_large_down_mv",
+    "drop_settle_ns", "drop_tail_lsb", "vbc_drop_mv",
+    *(f"{figure}_{tag}" for tag in TAGS for figure in ("overshoot_pct", "charge_pc", "peak_fs")),
+    "overshoot_pct", "step_charge_pc", "peak_fs",
+)
 
 
 def settle_time(time, current, edge, end, final, band):
@@ -47,8 +69,8 @@ def settle_time(time, current, edge, end, final, band):
     return times[last] + fraction * (times[last + 1] - times[last]) - edge
 
 
-def window(time, value, start, stop, points=0, what=""):
-    """Return the waveform over [start, stop]: the simulator's points inside, and its values at both ends.
+def window_points(time, value, start, stop, points=0, what=""):
+    """Return the times and values of the waveform over [start, stop], its ends interpolated.
 
     With points, a window holding fewer of the simulator's own points than that raises DataError, since
     an extreme or an area read through so few points would be the interpolation's, not the circuit's.
@@ -57,7 +79,13 @@ def window(time, value, start, stop, points=0, what=""):
     count = np.count_nonzero(inside)
     if count < points:
         raise DataError(f"{count} time points in {what}, expected at least {points}")
-    return np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return grid, np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+
+
+def window(time, value, start, stop, points=0, what=""):
+    """Return the values of the waveform over [start, stop], as window_points does."""
+    return window_points(time, value, start, stop, points, what)[1]
 
 
 def glitch_charge(time, current, edge, final, step):
@@ -70,6 +98,31 @@ def glitch_charge(time, current, edge, final, step):
     window(time, current, edge, edge + GLITCH_WINDOW, GLITCH_POINTS,
            f"the {GLITCH_WINDOW * 1e9:g} ns after the {step} edge")
     return mean_over(time, current - final, edge, edge + GLITCH_WINDOW) * GLITCH_WINDOW
+
+
+def area_above(grid, values):
+    """Return the integral of max(0, values) along the straight lines between the points."""
+    before, after, width = values[:-1], values[1:], np.diff(grid)
+    high, low = np.maximum(before, after), np.minimum(before, after)
+    whole = np.where(low >= 0, 0.5 * (before + after) * width, 0.0)
+    # a segment through zero contributes only its triangle above it
+    crossing = (high > 0) & (low < 0)
+    span = np.where(crossing, high - low, 1.0)
+    part = np.where(crossing, 0.5 * high * high / span * width, 0.0)
+    return float(np.sum(whole + part))
+
+
+def step_charge(time, current, edge, ceiling, step):
+    """Return the charge above ceiling over the 25 ns after the edge, in coulombs."""
+    grid, samples = window_points(time, current, edge, edge + GLITCH_WINDOW, GLITCH_POINTS,
+                                  f"the {GLITCH_WINDOW * 1e9:g} ns after the {step} edge")
+    return area_above(grid, samples - ceiling)
+
+
+def peak(time, current, edge, stop, step):
+    """Return the largest current over [edge, stop)."""
+    samples = window(time, current, edge, stop, PEAK_POINTS, f"the {step} edge's hold")
+    return float(np.max(samples[:-1]))
 
 
 def carry_margin(time, current, edge, stop, old, new, lsb, step):
@@ -97,17 +150,34 @@ def vbc_excursion(time, vbc, edge, stop):
     return float(np.max(np.abs(window(time, vbc, edge, stop) - before)))
 
 
+def largest(values):
+    """Return the largest value, or nan if any is nan, since max() with a nan depends on the order."""
+    return math.nan if any(math.isnan(value) for value in values) else max(values)
+
+
+def least(values):
+    """Return the least value, or nan if any is nan."""
+    return math.nan if any(math.isnan(value) for value in values) else min(values)
+
+
+def check_holds(edges, end):
+    """Raise DataError unless there are exactly as many edges as codes, each held long enough."""
+    if len(edges) != len(CODES):
+        raise DataError(f"clock has {len(edges)} rising edges, expected {len(CODES)}")
+    holds = np.diff(np.append(edges, end))
+    for index, hold in enumerate(holds):
+        needed = TAIL_HOLD if index in (LARGE_UP, DROP, LARGE_DOWN) else HOLD
+        if hold < needed - HOLD_SLACK:
+            raise DataError(f"edge {index + 1} (code {CODES[index]}) is held {hold * 1e9:.1f} ns, "
+                            f"expected at least {needed * 1e6:g} us")
+
+
 def measure(time, current, clock, vbc):
     """Return the settle figures, with nan and a reason where a step did not happen."""
     edges = rising_edges(time, clock)
-    if len(edges) != len(CODES):
-        raise DataError(f"clock has {len(edges)} rising edges, expected {len(CODES)}")
-    holds = np.diff(np.append(edges, time[-1]))
-    if holds.min() < HOLD:
-        index = int(np.argmin(holds))
-        raise DataError(f"edge {index + 1} is held {holds[index] * 1e9:.1f} ns, expected at least 1 us")
+    check_holds(edges, time[-1])
 
-    # held value of each code, and where each edge's interval ends
+    # held value of each code, and where each edge's hold ends
     stops = np.append(edges[1:], time[-1])
     instants = np.append(edges[1:] - HELD_BEFORE_EDGE, time[-1])
     held = np.interp(instants, time, current)
@@ -118,45 +188,64 @@ def measure(time, current, clock, vbc):
     if lsb <= 0:
         result["notes"].append("code 1023 does not read above code 0, so there is no LSB")
         return result
+    full_scale = held[1]
 
-    # 0 to 1023: the LSB itself says it stepped up
-    result["step_up_settle_ns"] = settle_time(time, current, edges[STEP_UP], instants[STEP_UP],
-                                              held[STEP_UP], lsb) * 1e9
-    result["vbc_step_up_mv"] = vbc_excursion(time, vbc, edges[STEP_UP], stops[STEP_UP]) * 1e3
+    # which steps moved by more than half an LSB their own way
+    stepped = {}
+    for index in range(1, len(CODES)):
+        old, new = CODES[index - 1], CODES[index]
+        size = math.copysign(1.0, new - old) * (held[index] - held[index - 1]) / lsb
+        stepped[index] = size > 0.5
+        if not stepped[index]:
+            way = "above" if new > old else "below"
+            result["notes"].append(f"code {new} does not read {way} code {old} at edge {index + 1}, "
+                                   f"so the register did not step from {old} to {new}")
 
-    # 1023 to 511, and what is left of the drop 0.5 us after it, against the held 511
-    if (held[1] - held[2]) / lsb > 0.5:
-        result["step_down_settle_ns"] = settle_time(time, current, edges[STEP_DOWN], instants[STEP_DOWN],
-                                                    held[STEP_DOWN], lsb) * 1e9
-        result["vbc_step_down_mv"] = vbc_excursion(time, vbc, edges[STEP_DOWN], stops[STEP_DOWN]) * 1e3
-        after_drop = np.interp(edges[STEP_DOWN] + TAIL_AFTER, time, current)
-        result["drop_tail_lsb"] = abs(after_drop - held[STEP_DOWN]) / lsb
-    else:
-        result["notes"].append("code 511 does not read below code 1023, so the register did not drop from 1023")
-
-    # the carry, 511 to 512 and back
-    result["rise_lsb"] = (held[3] - held[2]) / lsb
-    result["fall_lsb"] = (held[3] - held[4]) / lsb
-    carries = (("rise", "settle_ns", RISE, result["rise_lsb"], "code 512 does not read above code 511,"
-                " so the register did not step up"),
-               ("fall", "fall_settle_ns", FALL, result["fall_lsb"], "code 511 does not read below code 512,"
-                " so the register did not step down"))
-    for name, settle_name, index, size, note in carries:
-        if size <= 0.5:
-            result["notes"].append(note)
+    # every step: peak, overshoot past the larger of old and new, charge above it
+    for index, tag in enumerate(TAGS, 1):
+        if not stepped[index]:
             continue
-        edge, stop, old, new = edges[index], stops[index], held[index - 1], held[index]
-        result[settle_name] = settle_time(time, current, edge, instants[index], new, lsb) * 1e9
-        result[f"{name}_margin_lsb"] = carry_margin(time, current, edge, instants[index], old, new, lsb,
-                                                    STEPS[index])
-        result[f"{name}_backward_lsb"] = backward(time, current, edge, stop, old, new, lsb)
-        result[f"{name}_glitch_pc"] = abs(glitch_charge(time, current, edge, new, STEPS[index])) * 1e12
-        result[f"vbc_{name}_mv"] = vbc_excursion(time, vbc, edge, stop) * 1e3
+        step = f"{CODES[index - 1]} to {CODES[index]}"
+        edge, ceiling = edges[index], max(held[index - 1], held[index])
+        result[f"charge_pc_{tag}"] = step_charge(time, current, edge, ceiling, step) * 1e12
+        top = peak(time, current, edge, stops[index], step)
+        result[f"peak_fs_{tag}"] = top / full_scale
+        result[f"overshoot_pct_{tag}"] = max(0.0, top - ceiling) / full_scale * 100
 
-    # nan unless both carries stepped, since min() with a nan depends on the order
-    margins = (result["rise_margin_lsb"], result["fall_margin_lsb"])
-    if not any(math.isnan(margin) for margin in margins):
-        result["carry_margin_lsb"] = min(margins)
+    # large steps, and the drop to 511 against its 2 us hold
+    for name, index in (("large_up", LARGE_UP), ("large_down", LARGE_DOWN), ("drop", DROP)):
+        if not stepped[index]:
+            continue
+        edge = edges[index]
+        result[f"{name}_settle_ns"] = settle_time(time, current, edge, instants[index], held[index], lsb) * 1e9
+        after = np.interp(edge + TAIL_AFTER, time, current)
+        result[f"{name}_tail_lsb"] = abs(after - held[index]) / lsb
+        result[f"vbc_{name}_mv"] = vbc_excursion(time, vbc, edge, stops[index]) * 1e3
+
+    # both carries, 511/512 and the divider's own 31/32
+    for prefix, rise, fall, rise_settle, fall_settle in CARRIES:
+        result[f"{prefix}rise_lsb"] = (held[rise] - held[rise - 1]) / lsb
+        result[f"{prefix}fall_lsb"] = (held[fall - 1] - held[fall]) / lsb
+        for way, index, settle_name in (("rise", rise, rise_settle), ("fall", fall, fall_settle)):
+            if not stepped[index]:
+                continue
+            step = f"{CODES[index - 1]} to {CODES[index]}"
+            edge, stop, old, new = edges[index], stops[index], held[index - 1], held[index]
+            result[settle_name] = settle_time(time, current, edge, instants[index], new, lsb) * 1e9
+            result[f"{prefix}{way}_margin_lsb"] = carry_margin(time, current, edge, instants[index], old, new,
+                                                               lsb, step)
+            result[f"{prefix}{way}_backward_lsb"] = backward(time, current, edge, stop, old, new, lsb)
+            result[f"{prefix}{way}_glitch_pc"] = abs(glitch_charge(time, current, edge, new, step)) * 1e12
+            result[f"vbc_{prefix}{way}_mv"] = vbc_excursion(time, vbc, edge, stop) * 1e3
+
+    # worst of each kind, nan unless every step behind it happened
+    result["fall_settle_ns"] = largest([result["carry_fall_settle_ns"], result["div_fall_settle_ns"]])
+    margins = [result[f"{prefix}{way}_margin_lsb"] for prefix, *_ in CARRIES for way in ("rise", "fall")]
+    result["carry_margin_lsb"] = least(margins)
+    result["large_settle_ns"] = largest([result["large_up_settle_ns"], result["large_down_settle_ns"]])
+    for name, figure in (("overshoot_pct", "overshoot_pct"), ("step_charge_pc", "charge_pc"),
+                         ("peak_fs", "peak_fs")):
+        result[name] = largest([result[f"{figure}_{tag}"] for tag in TAGS])
     return result
 
 

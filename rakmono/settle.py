@@ -15,8 +15,8 @@ TAGS = ("up_0_1023", "drop_1023_511", "rise_511_512", "fall_512_511", "down_511_
 LARGE_UP, DROP, LARGE_DOWN = 1, 2, 9
 
 HOLD = 1e-6
-# The deck holds most codes for exactly 1 us, and the clock crossings move by picoseconds with the buffer's
-# delay and the time step, so a hold is accepted down to 1 ns short of its length.
+# Most codes are held for exactly 1 us, and the clock's crossings move by a fraction of a picosecond from edge
+# to edge with the time step, so a hold is accepted down to 1 ns short of its length.
 HOLD_SLACK = 1e-9
 # a tail is read 1 us after its edge, so its edge must be held long enough to give a final value after that
 TAIL_AFTER = 1e-6
@@ -33,14 +33,15 @@ PEAK_POINTS = 50
 # prefix, rise and fall edge, and the names of their settle times
 CARRIES = (("", 3, 4, "settle_ns", "carry_fall_settle_ns"),
            ("div_", 6, 7, "div_settle_ns", "div_fall_settle_ns"))
-CARRY_FIGURES = ("{p}rise_margin_lsb", "{p}fall_margin_lsb", "{p}rise_backward_lsb", "{p}fall_backward_lsb",
-                 "{p}rise_glitch_pc", "{p}fall_glitch_pc", "vbc_{p}rise_mv", "vbc_{p}fall_mv")
+CARRY_FIGURES = ("{prefix}rise_margin_lsb", "{prefix}fall_margin_lsb", "{prefix}rise_backward_lsb",
+                 "{prefix}fall_backward_lsb", "{prefix}rise_glitch_pc", "{prefix}fall_glitch_pc",
+                 "vbc_{prefix}rise_mv", "vbc_{prefix}fall_mv")
 
 NAMES = (
     "rise_lsb", "fall_lsb", "settle_ns", "carry_fall_settle_ns",
-    *(name.format(p="") for name in CARRY_FIGURES),
+    *(name.format(prefix="") for name in CARRY_FIGURES),
     "div_rise_lsb", "div_fall_lsb", "div_settle_ns", "div_fall_settle_ns",
-    *(name.format(p="div_") for name in CARRY_FIGURES),
+    *(name.format(prefix="div_") for name in CARRY_FIGURES),
     "fall_settle_ns", "carry_margin_lsb",
     "large_up_settle_ns", "large_down_settle_ns", "large_settle_ns", "large_up_tail_lsb", "large_down_tail_lsb",
     "vbc_large_up_mv", "vbc_large_down_mv",

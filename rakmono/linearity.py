@@ -41,6 +41,7 @@ def measure(current, reference, gain=FULLSCALE_GAIN):
         "max_inl_lsb": np.abs(inl).max(),
         "worst_inl_code": int(np.argmax(np.abs(inl))),
         "max_carry_dnl_lsb": np.abs(dnl[carries - 1]).max(),
+        "zero_scale_lsb": abs(current[0]) / lsb,
         "negative_steps": int(np.count_nonzero(step < 0)),
         "fullscale_error_pct": (current[top] / (gain * reference[top]) - 1) * 100,
         "iref_ua": reference[top] * 1e6,
@@ -72,7 +73,7 @@ def main(argv=None):
         print(f"carry {code}: dnl {dnl[code - 1]:+.3f} LSB")
 
     for name in ("min_step_lsb", "max_dnl_lsb", "worst_dnl_code", "max_inl_lsb", "worst_inl_code",
-                 "max_carry_dnl_lsb", "negative_steps", "fullscale_error_pct", "iref_ua", "lsb_na"):
+                 "max_carry_dnl_lsb", "zero_scale_lsb", "negative_steps", "fullscale_error_pct", "iref_ua", "lsb_na"):
         figure(name, result[name])
     return 0
 

@@ -25,7 +25,7 @@ def test_staircase_defects_found_at_their_codes(cli):
     assert run.returncode == 0, run.stderr
     expected = {
         "min_step_lsb": -0.5, "max_dnl_lsb": 1.5, "worst_dnl_code": 700, "max_inl_lsb": 2.0,
-        "worst_inl_code": 700, "max_carry_dnl_lsb": 0.5, "negative_steps": 1,
+        "worst_inl_code": 700, "max_carry_dnl_lsb": 0.5, "zero_scale_lsb": 0.0, "negative_steps": 1,
         "fullscale_error_pct": 0.0, "iref_ua": 10.0, "lsb_na": 1562.5,
     }
     for name, value in expected.items():
@@ -50,6 +50,13 @@ def test_fullscale_error_by_range(cli, tmp_path, gain, range_, error):
     run = cli("linearity", sweep(tmp_path, gain=gain), "--range", str(range_))
     assert run.returncode == 0, run.stderr
     assert run.figures["fullscale_error_pct"] == pytest.approx(error, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset", [0.7, -0.4])
+def test_zero_scale_is_code_zero_over_lsb(cli, tmp_path, offset):
+    run = cli("linearity", sweep(tmp_path, offset=offset))
+    assert run.figures["zero_scale_lsb"] == pytest.approx(abs(offset), abs=1e-6)
+    assert run.figures["max_dnl_lsb"] == pytest.approx(0, abs=1e-6)
 
 
 def test_unknown_range_fails(cli, tmp_path):

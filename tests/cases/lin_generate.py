@@ -14,18 +14,19 @@ NAMES = ("v-code", "i(vout)", "i(viref)")
 DEFECTS = {192: 0.5, 300: -1.0, 700: -1.5} | {code: 0.1 for code in range(701, 721)}
 
 
-def staircase(errors=None, gain=1.0, bow=0.0):
+def staircase(errors=None, gain=1.0, bow=0.0, offset=0.0):
     """Return code, output and reference currents of a 1024-code sweep.
 
     errors maps a code to its step error in LSB, gain scales the output against the
-    reference, and bow adds a parabolic INL of that many LSB at mid-scale.
+    reference, bow adds a parabolic INL of that many LSB at mid-scale, and offset adds that many LSB
+    to every code, as leakage into out does.
     """
     code = np.arange(1024.0)
     step = np.ones(1023)
     for k, error in (errors or {}).items():
         step[k - 1] += error
     ideal = np.concatenate(([0.0], np.cumsum(step)))
-    bent = ideal + bow * 4 * code * (1023 - code) / 1023**2
+    bent = ideal + bow * 4 * code * (1023 - code) / 1023**2 + offset
     reference = IREF * (1 + 0.001 * (code - 1023) / 1023)
     return code, gain * LSB * bent, reference
 

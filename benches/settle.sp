@@ -3,6 +3,9 @@
 .include ../spice/rakmono.spice
 .include load.spice
 .param vdd=1.8 range=0
+* range 1 is loaded at the first edge, out of reset's range 0, and vbp takes about 4 us to follow it
+.param d={range*7u}
+.csparam stop={d+15.5u}
 
 vvdd vdd 0 {vdd}
 vbench bench 0 {vdd}
@@ -21,24 +24,24 @@ xload load 0 driver_load
 * 1023 and the last 0 are held 3 us, so that a large step's distance from its final value shows at 1 us;
 * 511 is held 2 us after the drop from 1023, every other code 1 us
 vclk clk_src 0 pwl(0 0 0.5u 0 0.5001u {vdd} 0.5250u {vdd} 0.5251u 0
-+ 1.5u 0 1.5001u {vdd} 1.5250u {vdd} 1.5251u 0
-+ 4.5u 0 4.5001u {vdd} 4.5250u {vdd} 4.5251u 0
-+ 6.5u 0 6.5001u {vdd} 6.5250u {vdd} 6.5251u 0
-+ 7.5u 0 7.5001u {vdd} 7.5250u {vdd} 7.5251u 0
-+ 8.5u 0 8.5001u {vdd} 8.5250u {vdd} 8.5251u 0
-+ 9.5u 0 9.5001u {vdd} 9.5250u {vdd} 9.5251u 0
-+ 10.5u 0 10.5001u {vdd} 10.5250u {vdd} 10.5251u 0
-+ 11.5u 0 11.5001u {vdd} 11.5250u {vdd} 11.5251u 0
-+ 12.5u 0 12.5001u {vdd} 12.5250u {vdd} 12.5251u 0)
++ {d+1.5u} 0 {d+1.5001u} {vdd} {d+1.525u} {vdd} {d+1.5251u} 0
++ {d+4.5u} 0 {d+4.5001u} {vdd} {d+4.525u} {vdd} {d+4.5251u} 0
++ {d+6.5u} 0 {d+6.5001u} {vdd} {d+6.525u} {vdd} {d+6.5251u} 0
++ {d+7.5u} 0 {d+7.5001u} {vdd} {d+7.525u} {vdd} {d+7.5251u} 0
++ {d+8.5u} 0 {d+8.5001u} {vdd} {d+8.525u} {vdd} {d+8.5251u} 0
++ {d+9.5u} 0 {d+9.5001u} {vdd} {d+9.525u} {vdd} {d+9.5251u} 0
++ {d+10.5u} 0 {d+10.5001u} {vdd} {d+10.525u} {vdd} {d+10.5251u} 0
++ {d+11.5u} 0 {d+11.5001u} {vdd} {d+11.525u} {vdd} {d+11.5251u} 0
++ {d+12.5u} 0 {d+12.5001u} {vdd} {d+12.525u} {vdd} {d+12.5251u} 0)
 vrst rst_src 0 pwl(0 0 0.2u 0 0.2001u {vdd})
-vtop top_src 0 pwl(0 0 1u 0 1.0001u {vdd} 4u {vdd} 4.0001u 0 6u 0 6.0001u {vdd} 7u {vdd} 7.0001u 0
-+ 11u 0 11.0001u {vdd} 12u {vdd} 12.0001u 0)
-vmid mid_src 0 pwl(0 0 1u 0 1.0001u {vdd} 6u {vdd} 6.0001u 0 7u 0 7.0001u {vdd} 8u {vdd} 8.0001u 0
-+ 11u 0 11.0001u {vdd} 12u {vdd} 12.0001u 0)
-vb5 b5_src 0 pwl(0 0 1u 0 1.0001u {vdd} 6u {vdd} 6.0001u 0 7u 0 7.0001u {vdd} 8u {vdd} 8.0001u 0
-+ 9u 0 9.0001u {vdd} 10u {vdd} 10.0001u 0 11u 0 11.0001u {vdd} 12u {vdd} 12.0001u 0)
-vlow low_src 0 pwl(0 0 1u 0 1.0001u {vdd} 6u {vdd} 6.0001u 0 7u 0 7.0001u {vdd} 9u {vdd} 9.0001u 0
-+ 10u 0 10.0001u {vdd} 12u {vdd} 12.0001u 0)
+vtop top_src 0 pwl(0 0 {d+1u} 0 {d+1.0001u} {vdd} {d+4u} {vdd} {d+4.0001u} 0 {d+6u} 0 {d+6.0001u} {vdd} {d+7u} {vdd} {d+7.0001u} 0
++ {d+11u} 0 {d+11.0001u} {vdd} {d+12u} {vdd} {d+12.0001u} 0)
+vmid mid_src 0 pwl(0 0 {d+1u} 0 {d+1.0001u} {vdd} {d+6u} {vdd} {d+6.0001u} 0 {d+7u} 0 {d+7.0001u} {vdd} {d+8u} {vdd} {d+8.0001u} 0
++ {d+11u} 0 {d+11.0001u} {vdd} {d+12u} {vdd} {d+12.0001u} 0)
+vb5 b5_src 0 pwl(0 0 {d+1u} 0 {d+1.0001u} {vdd} {d+6u} {vdd} {d+6.0001u} 0 {d+7u} 0 {d+7.0001u} {vdd} {d+8u} {vdd} {d+8.0001u} 0
++ {d+9u} 0 {d+9.0001u} {vdd} {d+10u} {vdd} {d+10.0001u} 0 {d+11u} 0 {d+11.0001u} {vdd} {d+12u} {vdd} {d+12.0001u} 0)
+vlow low_src 0 pwl(0 0 {d+1u} 0 {d+1.0001u} {vdd} {d+6u} {vdd} {d+6.0001u} 0 {d+7u} 0 {d+7.0001u} {vdd} {d+9u} {vdd} {d+9.0001u} 0
++ {d+10u} 0 {d+10.0001u} {vdd} {d+12u} {vdd} {d+12.0001u} 0)
 
 * pins driven through kit buffers on the bench supply, sources with 100 ps edges
 xbclk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_2
@@ -63,7 +66,7 @@ xbrange range_src 0 0 bench bench range sky130_fd_sc_hd__buf_2
 
 .control
 save i(v.xload.vdrain) v(clk) v(xdut.xanalog.vbc)
-tran 1n 15.5u 0 10n
+tran 1n $&stop 0 10n
 let iout = i(v.xload.vdrain)
 let vbc = v(xdut.xanalog.vbc)
 set wr_singlescale

@@ -238,3 +238,62 @@ and with itl1 at 500, which solved all 139 affected runs without any stepping, a
 against 4. The bench also refuses block runs in which out and dump together stray by more than 0.1 % from the
 states' median, or in which code 1023 in the conductance run strays that far from the block runs' (the
 proper runs stay within 0.014 %).
+
+A large step left a tail for microseconds and a spike of seven times full scale
+-------------------------------------------------------------------------------
+
+Each source used to have its own out cascode and dump cascode, each with a lower switch and a keeper, and a
+step from 0 to 1023 moved fifteen sources from dump to out at once. A scratch deck of that step on the
+extracted core, with the internal nodes saved (`signoff sim` at ss_cold, 2026-12-21), showed the whole chain.
+
+* At the edge each out path's a fell from n (1.47 V) to out plus the switch drop (0.86 V), and its cascode
+  moved from triode to saturation. Fifteen of them put their charge into out within a nanosecond, and the
+  load diode's current peaked at 11.1 mA, 6.9 times full scale.
+* Each dump path's d rose from 0.76 V to n through its cascode, and the current for that came from n. Every
+  n dipped by 45 mV, half of it from vbc, which the fifteen a nodes pulled down by 21 mV.
+* The lower dump switches opened about 15 ns after the edge, before n had recovered, and left the fifteen
+  idle dump cascodes' sources 29 mV short of n. Their channels (5 pF each, in triode) then held vbc 8 mV
+  low. The keepers (0.6 MOhm) and the vbc generator (about 64 kOhm on some 250 pF of cascode gates) took
+  microseconds to bring both back, and n followed vbc.
+* At ss_cold, where the main devices sit near the edge of saturation, the output read 9 LSB high at 30 ns,
+  5.8 LSB at 250 ns and 1 LSB at 1 us. The vbp loop, which takes about 1 us, then overshot to 0.4 LSB low
+  at 2 us.
+
+So the history of the code set the current for microseconds. A stiffer vbc would have needed a buffer of
+a few hundred uA, and keepers fast enough to finish in 250 ns would have taken their charge from n inside
+the carries' 25 ns.
+
+The out and dump switches now sit side by side on one cascode a source (a), with one lower switch that is
+on in both states and opens about 10 ns after the source moves to the divider. Moving a source between out
+and dump now swings a by about 0.1 V and idles no cascode. Only the source that enters the divider and the
+one that leaves it change state, as at a single carry, and their charges on vbc cancel as before. The same
+scratch deck then read 0.24 LSB at 20 ns, 0.34 LSB at 250 ns and 0.01 LSB at 1 us, with a peak of 1.08
+times full scale. vbc moved by 0.7 mV instead of 21. The circuit also lost 16 cascodes of 64 unit cells, 16
+lower switches and 16 keepers.
+
+Out switches turning off ahead of the dump switch gave a wrong-way peak
+-----------------------------------------------------------------------
+
+With the shared cascode, 1023 to 0 first rose to 1.49 times full scale in range 1 at tt, within a
+nanosecond of the edge, and 1023 to 511 rose by 19 to 27 % of full scale. The out switches' pull-ups
+started raising their gates about 0.1 ns before the dump switches' pull-downs had turned those on. In
+that time each out switch was still in triode and pushed channel charge (about 0.2 pF of gate times the
+gate's rise) into out, and half of it went first to a and then through the switch to out as well.
+
+Each switch's pull-up now passes a pair of PMOS in parallel whose gates are the other two switches' gates,
+so a switch turns off only once the path taking over is on. The dump switch then turns on first, a falls
+below out, and the out switch turns off with little charge left to give. The worst wrong-way peak fell to
+3 to 6 % of full scale, and 511 to 512 settles faster, since no path is ever left without a switch. The
+steering pairs have the same interlock. Their pull-ups were W 0.42 um, L 0.5 um, and the slow turn-off let
+a branch node that falls to dump level push its charge into out through the out side. 32 to 31 read
+0.085 LSB of carry margin at ss_cold in range 0 and -1.28 LSB in range 1. A faster pull-up alone fixed
+that, but then every out side turning off at 511 to 512 pushed its channel charge into out, 57 % of full
+scale above the new current.
+
+Range 1 settle runs started inside the range change
+---------------------------------------------------
+
+The first range 1 runs of the new settle bench read 0 to 1023 as settling in 2.2 to 2.5 us, with 14 to 21
+LSB left after 1 us. The reset clears the register to range 0, so range 1 arrived with the first clock edge,
+1 us before the step, while vbp was still following it (about 4 us, the range-change rows). The bench now
+holds code 0 for 8 us in range 1 before the first step, and 0 to 1023 settles in 22 to 25 ns there.

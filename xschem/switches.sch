@@ -16,7 +16,6 @@ C {devices/ipin.sym} -20 -920 0 0 {name=p8 lab=gout[15:0]}
 C {devices/ipin.sym} -20 -880 0 0 {name=p9 lab=gdiv[15:0]}
 C {devices/ipin.sym} -20 -840 0 0 {name=p10 lab=gdump[15:0]}
 C {devices/ipin.sym} -20 -800 0 0 {name=p11 lab=glo[15:0]}
-C {devices/ipin.sym} -20 -760 0 0 {name=p12 lab=gld[15:0]}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=MSD[15:0]
 W=24
 L=0.15
@@ -55,11 +54,11 @@ C {devices/lab_pin.sym} 280 -760 0 0 {name=l5 sig_type=std_logic lab=glo[15:0]}
 C {devices/lab_pin.sym} 320 -790 0 1 {name=l6 sig_type=std_logic lab=n[15:0]}
 C {devices/lab_pin.sym} 320 -760 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -730 0 1 {name=l8 sig_type=std_logic lab=os[15:0]}
-T {lower out switch, a copy of the divider switch, so n sees
-the same drop in every state. It opens after the out switch,
-once the idle cascode has charged from n, and then keeps the
-idle cascode's channel off n (about 4.8 pF by hand, 576 um2 of
-gate), which would slow n} 360 -830 0 0 0.25 0.25 {}
+T {lower switch, a copy of the divider switch, so n sees the
+same drop in every state. On in out and dump; it opens after
+the divider switch closes, once the idle cascode has charged
+from n, and then keeps the idle cascode's channel off n
+(about 4.8 pF by hand, 576 um2 of gate), which would slow n} 360 -830 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -640 0 0 {name=MCO[15:0]
 W=3
 L=3
@@ -78,7 +77,7 @@ C {devices/lab_pin.sym} 280 -640 0 0 {name=l9 sig_type=std_logic lab=vbc}
 C {devices/lab_pin.sym} 320 -670 0 1 {name=l10 sig_type=std_logic lab=os[15:0]}
 C {devices/lab_pin.sym} 320 -640 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -610 0 1 {name=l12 sig_type=std_logic lab=a[15:0]}
-T {out cascode, 64 divider unit cells,
+T {cascode shared by out and dump, 64 divider unit cells,
 the same device the divider presents} 360 -680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -520 0 0 {name=MSO[15:0]
 W=2
@@ -123,60 +122,6 @@ C {devices/lab_pin.sym} 120 -760 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -730 0 1 {name=l20 sig_type=std_logic lab=os[15:0]}
 T {keepers W 0.42 L 10, about 0.6 MOhm: hold an idle
 cascode at n against leakage, 3 us with its channel} -100 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -760 0 0 {name=MKX[15:0]
-W=0.42
-L=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 880 -760 0 0 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 -790 0 1 {name=l22 sig_type=std_logic lab=n[15:0]}
-C {devices/lab_pin.sym} 920 -760 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 -730 0 1 {name=l24 sig_type=std_logic lab=ds[15:0]}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -760 0 0 {name=MAX[15:0]
-W=24
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1080 -760 0 0 {name=l25 sig_type=std_logic lab=gld[15:0]}
-C {devices/lab_pin.sym} 1120 -790 0 1 {name=l26 sig_type=std_logic lab=n[15:0]}
-C {devices/lab_pin.sym} 1120 -760 0 1 {name=l27 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1120 -730 0 1 {name=l28 sig_type=std_logic lab=ds[15:0]}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -640 0 0 {name=MCX[15:0]
-W=3
-L=3
-nf=1
-mult=64
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1080 -640 0 0 {name=l29 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 1120 -670 0 1 {name=l30 sig_type=std_logic lab=ds[15:0]}
-C {devices/lab_pin.sym} 1120 -640 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1120 -610 0 1 {name=l32 sig_type=std_logic lab=d[15:0]}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -520 0 0 {name=MSX[15:0]
 W=2
 L=0.5
@@ -192,12 +137,13 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1080 -520 0 0 {name=l33 sig_type=std_logic lab=gdump[15:0]}
-C {devices/lab_pin.sym} 1120 -550 0 1 {name=l34 sig_type=std_logic lab=d[15:0]}
-C {devices/lab_pin.sym} 1120 -520 0 1 {name=l35 sig_type=std_logic lab=d[15:0]}
+C {devices/lab_pin.sym} 1120 -550 0 1 {name=l34 sig_type=std_logic lab=a[15:0]}
+C {devices/lab_pin.sym} 1120 -520 0 1 {name=l35 sig_type=std_logic lab=a[15:0]}
 C {devices/lab_pin.sym} 1120 -490 0 1 {name=l36 sig_type=std_logic lab=dump}
-T {dump path as the out path, so a segment change swaps
-one idle cascode for another and vbc sees little net charge} 1160 -820 0 0 0.25 0.25 {}
-T {estimated wire loads; a and d also carry the switch's n-well (30 fF)} 300 -360 0 0 0.25 0.25 {}
+T {dump switch beside the out switch, on the same a and cascode:
+moving a source between out and dump swings a by about 0.1 V and
+idles no cascode, so a large step leaves n and vbc alone} 1160 -820 0 0 0.25 0.25 {}
+T {estimated wire loads; a also carries both switches' n-wells (30 fF each)} 300 -360 0 0 0.25 0.25 {}
 C {devices/capa.sym} 300 -280 0 0 {name=C_wire_n[15:0]
 m=1
 value=20f}
@@ -205,14 +151,9 @@ C {devices/lab_pin.sym} 300 -310 0 1 {name=l37 sig_type=std_logic lab=n[15:0]}
 C {devices/lab_pin.sym} 300 -250 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/capa.sym} 500 -280 0 0 {name=C_wire_a[15:0]
 m=1
-value=40f}
+value=70f}
 C {devices/lab_pin.sym} 500 -310 0 1 {name=l39 sig_type=std_logic lab=a[15:0]}
 C {devices/lab_pin.sym} 500 -250 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 700 -280 0 0 {name=C_wire_d[15:0]
-m=1
-value=40f}
-C {devices/lab_pin.sym} 700 -310 0 1 {name=l41 sig_type=std_logic lab=d[15:0]}
-C {devices/lab_pin.sym} 700 -250 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 900 -280 0 0 {name=C_wire_out
 m=1
 value=200f}

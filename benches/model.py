@@ -18,6 +18,10 @@ ANALOG_PINS = (Path(__file__).with_name("analog_pins.spice")).read_text()
 # out is lowered by this much at code 1023 for the output conductance, which keeps it above 0.3 V
 CONDUCTANCE_STEP = 0.4
 
+# With every out switch idle, out is raised in these steps up to past code 1023's voltage for their leakage.
+LEAKAGE_STEP = 0.05
+LEAKAGE_RISE = 0.7
+
 # The block runs leave out device bypass and raise the iteration limit itl1 to 500, because each of their
 # points jumps to an unrelated state. With bypass, 134 of the 600 range 0 runs of the many-seed study landed
 # on false operating points (tens of mA at out, hundreds into dump) that no device carried. Without it, one
@@ -111,7 +115,9 @@ def blocks_deck(vdd, rng):
         "set wr_singlescale", "set wr_vecnames", "wrdata blocks.dat iout idump iref v(out)",
         f"alter vstate = {model.FULLSCALE}",
         f"dc vout 0 {-CONDUCTANCE_STEP} {-CONDUCTANCE_STEP}",
-        "let iout = i(vout)", "wrdata conductance.dat iout v(out)", ".endc", ".end", ""])
+        "let iout = i(vout)", "wrdata conductance.dat iout v(out)",
+        f"alter vstate = {model.STATES['idle']}", f"dc vout 0 {LEAKAGE_RISE} {LEAKAGE_STEP}",
+        "let iout = i(vout)", "let idump = i(vdump)", "wrdata leakage.dat iout idump v(out)", ".endc", ".end", ""])
 
 
 def transient(options, stop, max_step, saves, name, osdi=False):
@@ -218,7 +224,8 @@ def main(argv=None):
 
         # block runs
         simulate(folder, "blocks", blocks_deck(vdd, rng))
-        values, reference, fullscale_state = model.parameters(folder / "blocks.dat", folder / "conductance.dat")
+        values, reference, fullscale_state = model.parameters(folder / "blocks.dat", folder / "conductance.dat",
+                                                              folder / "leakage.dat")
 
         # a DC sweep does not depend on the time constants, so the many-seed run leaves the steps out
         rise = fall = DEFAULT_TIME_CONSTANT

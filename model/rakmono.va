@@ -54,11 +54,15 @@ module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code
     parameter real terminating_current = 1.5625e-6 from (0:inf);  // A
 
     parameter real output_conductance = 0 from [0:inf);  // S, each source in the output state
+
+    // each idle out switch leaks from its own source into out, less as out rises
+    parameter real idle_leakage_current = 0;  // A, at 0 V on out
+    parameter real idle_leakage_conductance = 0;  // S
     // first-order settling toward the target, by the direction of the step
     parameter real rise_time_constant = 5e-9 from (0:inf);  // s, target above the output
     parameter real fall_time_constant = 5e-9 from (0:inf);  // s, target at or below the output
 
-    real threshold, total, below, steered, share, divided, target, tau;
+    real threshold, total, below, steered, share, divided, target, tau, leak, leakage;
     integer segment;
 
     analog begin
@@ -146,7 +150,12 @@ module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code
             tau = fall_time_constant;
         I(level) <+ tau * ddt(V(level)) - (1e3 * target - V(level));
 
-        I(vdd, out) <+ 1e-3 * V(level) - segment * output_conductance * V(out, vss);
-        I(vdd, dump) <+ total - 1e-3 * V(level);
+        // Sources k to 15 have their out switches off. Each leaks from its source, so the leakage leaves
+        // dump, except the divider's own, which leaves its source's current before the branches share it.
+        leak = idle_leakage_current - idle_leakage_conductance * V(out, vss);
+        leakage = (16 - segment) * leak - share * leak;
+
+        I(vdd, out) <+ 1e-3 * V(level) + leakage - segment * output_conductance * V(out, vss);
+        I(vdd, dump) <+ total - 1e-3 * V(level) - leakage;
     end
 endmodule

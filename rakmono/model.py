@@ -17,6 +17,9 @@ FINE_BITS = 6
 # conductance, by at most 1.4e-4 of it in the many-seed runs. A false operating point moves it by far more.
 BALANCE = 1e-3
 
+# least number of the leakage sweep's points that span the codes' output voltages
+LEAKAGE_POINTS = 3
+
 # Source whose divider state gives the seven branch currents. Every source feeds the same 64 units,
 # and the branch shares moved by less than 2e-6 (1e-4 LSB) from source to source when all 16 were
 # run at tt, seed 1.
@@ -45,6 +48,14 @@ class State:
             levels[f"bit_p_{bit}"] = level
             levels[f"bit_n_{bit}"] = 1 - level
         return levels
+
+    def idle(self):
+        """Return the number of out switches that are off: every source not at out, the divider's included."""
+        return SOURCES - len(self.out)
+
+    def at_dump(self):
+        """Return the number of sources at dump."""
+        return SOURCES - len(self.out) - (self.divider is not None)
 
 
 def block_states():
@@ -76,14 +87,43 @@ STATES = {state.name: index for index, state in enumerate(block_states())}
 FULLSCALE = STATES["fullscale"]
 
 
-def parameters(blocks, conductance):
+def idle_leakage(path, top, total):
+    """Return the leakage of one idle out switch into out at 0 V, and its fall per volt of out (A, S).
+
+    path: the idle state (every out switch off) with out raised step by step: its output voltage source,
+    output current, dump current and output voltage, one row a step. The line is fitted from the first
+    row to the first at or above top, the output voltage at code 1023, so that it spans every code's
+    output voltage. total is the block runs' median out and dump current, which every row must match.
+    """
+    _, current, dump, voltage = read_columns(path, 4)
+    worst = int(np.argmax(np.abs(current + dump - total)))
+    if not abs(current[worst] + dump[worst] - total) <= BALANCE * total:
+        raise DataError(f"{path}: row {worst + 1} sends {(current[worst] + dump[worst]) * 1e6:.6g} uA to out and"
+                        f" dump, the block runs {total * 1e6:.6g} uA, so its operating point is false")
+    if np.any(np.diff(voltage) <= 0):
+        raise DataError(f"{path}: output voltage does not rise from row to row")
+    reached = np.flatnonzero(voltage >= top)
+    if not reached.size:
+        raise DataError(f"{path}: out stops at {voltage[-1]:.3g} V, below code 1023's {top:.3g} V")
+    last = reached[0] + 1
+    if last < LEAKAGE_POINTS:
+        raise DataError(f"{path}: {last} rows up to code 1023's {top:.3g} V, expected at least {LEAKAGE_POINTS}")
+    slope, intercept = np.polyfit(voltage[:last], current[:last], 1)
+    return intercept / SOURCES, -slope / SOURCES
+
+
+def parameters(blocks, conductance, leakage):
     """Return the model's parameters, the reference current and the code-1023 current from the block runs.
 
     blocks: state, output current, dump current, reference current and output voltage, one row a state.
     conductance: the fullscale state's output voltage source, output current and output voltage, two rows.
+    leakage: the idle state with out raised step by step, as idle_leakage reads it.
 
-    Every current at out is taken against a state with the same switches off, so that the leakage of
-    off switches into out (65 nA at ff_hot) cancels as it does between the transistor sweep's codes.
+    Each idle out switch leaks from its own source into out, by an amount that falls as out rises (0.53 uA
+    for all 16 at ff_hot without mismatch, falling by 13 nS each, in this bench's block runs). The model adds that leakage at its own V(out), so it is taken out of every
+    state at the state's V(out) first. Every current at out is then still taken against a state with the
+    same switches off, so that what remains of the off switches' leakage cancels as it does between the
+    transistor sweep's codes.
     """
     count = len(STATES)
     state, current, dump, reference, voltage = read_columns(blocks, 5, rows=count)
@@ -103,12 +143,19 @@ def parameters(blocks, conductance):
     if not abs(full[far] - current[FULLSCALE]) <= BALANCE * current[FULLSCALE]:
         raise DataError(f"{conductance}: code 1023 gives {full[far] * 1e6:.6g} uA at {full_voltage[far]:.3g} V,"
                         f" the block runs {current[FULLSCALE] * 1e6:.6g} uA, so an operating point is false")
+    fullscale_current = float(current[FULLSCALE])
 
-    # out falls by the step of its series source; a rising current means a positive conductance
-    span = full_voltage[0] - full_voltage[1]
-    if abs(span) < 0.1:
-        raise DataError(f"{conductance}: output voltage moved by {span:.3g} V, too little for a conductance")
-    total_conductance = -(full[0] - full[1]) / span
+    # idle switches' leakage out of every state: it comes from the sources at dump and the divider's
+    leak_current, leak_conductance = idle_leakage(leakage, at(voltage, "fullscale"), middle)
+    leak = lambda volts: leak_current - leak_conductance * volts
+    states = block_states()
+    current = current - np.array([item.idle() for item in states]) * leak(voltage)
+    dump = dump + np.array([item.at_dump() for item in states]) * leak(voltage)
+
+    values = {}
+    for weight in WEIGHTS:
+        values[f"branch_current_{weight}"] = (at(current, f"branch_{weight}")
+                                              - at(current, f"dumped_{BRANCH_SOURCE}"))
 
     steered, terminating = {}, {}
     for source in range(SOURCES):
@@ -116,21 +163,28 @@ def parameters(blocks, conductance):
 
         # the terminating unit is the dump current that a source adds on the divider over its output state
         terminating[source] = at(dump, f"divider_{source}") - at(dump, f"alone_{source}")
+    values["terminating_current"] = terminating[BRANCH_SOURCE]
+    branches = sum(values[f"branch_current_{weight}"] for weight in WEIGHTS)
+    share = branches / (branches + values["terminating_current"])
+
+    # Out falls by the step of its series source, and a rising current means a positive conductance. The
+    # divider's source loses its own switch's leakage, which the model takes from its steered share.
+    span = full_voltage[0] - full_voltage[1]
+    if abs(span) < 0.1:
+        raise DataError(f"{conductance}: output voltage moved by {span:.3g} V, too little for a conductance")
+    sources_only = full - (1 - share) * leak(full_voltage)
+    total_conductance = -(sources_only[0] - sources_only[1]) / span
 
     # fifteen sources are at out at code 1023, and the model counts the divider's conductance with theirs
     conductance = total_conductance / (SOURCES - 1)
 
-    values = {}
     for source in range(SOURCES):
         alone = f"alone_{source}"
         values[f"output_current_{source}"] = (at(current, alone) - at(current, "idle")
                                                + conductance * at(voltage, alone))
     for source in range(SOURCES):
-        values[f"divider_current_{source}"] = steered[source] + terminating[source]
-    for weight in WEIGHTS:
-        values[f"branch_current_{weight}"] = (at(current, f"branch_{weight}")
-                                              - at(current, f"dumped_{BRANCH_SOURCE}"))
-    values["terminating_current"] = terminating[BRANCH_SOURCE]
+        values[f"divider_current_{source}"] = (steered[source] + terminating[source]
+                                                + leak(at(voltage, f"divider_{source}")))
     values["output_conductance"] = conductance
 
     for name, value in values.items():
@@ -139,10 +193,15 @@ def parameters(blocks, conductance):
                 raise DataError(f"output conductance came out negative ({value:.3g} S), so out is not a current source")
         elif not value > 0:
             raise DataError(f"{name} came out {value:.4g} A, expected a positive current")
+    values["idle_leakage_current"] = leak_current
+    values["idle_leakage_conductance"] = leak_conductance
 
     if np.any(reference <= 0):
         raise DataError(f"{blocks}: reference current not positive in every state")
-    return values, float(np.mean(reference)), float(current[FULLSCALE])
+    order = [name for name in values if name.startswith("output_current")]
+    order += [name for name in values if name.startswith("divider_current")]
+    order += [name for name in values if name not in order]
+    return {name: float(values[name]) for name in order}, float(np.mean(reference)), fullscale_current
 
 
 def model_card(name, values, rise_time, fall_time):
@@ -260,9 +319,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("blocks")
     parser.add_argument("conductance")
+    parser.add_argument("leakage")
     args = parser.parse_args(argv)
     try:
-        values, reference, _ = parameters(args.blocks, args.conductance)
+        values, reference, _ = parameters(args.blocks, args.conductance, args.leakage)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

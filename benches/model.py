@@ -1,5 +1,6 @@
 """Model bench: block runs for the Verilog-A model's parameters, its 1024-code sweep, the transistor sweep, and
-the carries 511 to 512 and back of the transistors and of the model, in the range that signoff sets."""
+the carries 511 to 512 and back and the steps 0 to 1023 and back of the transistors and of the model, in the
+range that signoff sets."""
 
 import argparse
 import os
@@ -182,6 +183,15 @@ def model_deck(card):
         "let iout = i(vout)", "set wr_singlescale", "set wr_vecnames", "wrdata model.dat iout", ".endc", ".end", ""])
 
 
+def model_step_deck(card):
+    """The compiled model's step from 0 to 1023 and back, at the times of the transistors' step run."""
+    points = [(0, 0), (STEP_UP_AT, 0), (STEP_UP_AT + STEP_EDGE, 1023),
+              (STEP_DOWN_AT, 1023), (STEP_DOWN_AT + STEP_EDGE, 0)]
+    lines = model_netlist("rakmono Verilog-A model, code 0 to 1023 and back", f"vcode code 0 {pwl(points)}", card)
+    return "\n".join(lines + transient(STEP_OPTIONS, STEP_STOP, STEP_MAX_STEP, [DRAIN_CURRENT, "v(code_9)"],
+                                        "model_step", osdi=True))
+
+
 def model_carry_deck(card):
     """The compiled model's carries up and down, from the codes of the transistors' carry run.
 
@@ -227,20 +237,12 @@ def main(argv=None):
         values, reference, fullscale_state = model.parameters(folder / "blocks.dat", folder / "conductance.dat",
                                                               folder / "leakage.dat")
 
-        # a DC sweep does not depend on the time constants, so the many-seed run leaves the steps out
+        # a DC sweep depends on neither the time constants nor the glitches, so the many-seed run leaves them out
         rise = fall = DEFAULT_TIME_CONSTANT
+        glitches = None
         if transients:
             simulate(folder, "step", step_deck(rng))
             rise, fall = model.time_constants(folder / "step.dat", STEP_UP_AT, STEP_DOWN_AT, STEP_STOP)
-
-        # The module has no range of its own. Its currents, and the reference they are held against, are
-        # those of the block runs in this run's range.
-        card = model.model_card("rakmono_model", values, rise, fall)
-
-        # model sweep
-        simulate(folder, "model", model_deck(card))
-        _, current = read_sweep(folder / "model.dat", 2, 0, linearity.CODES - 1)
-        modelled = linearity.measure(current, np.full(linearity.CODES, reference), gain)
 
         if not args.static:
             # transistor sweep
@@ -249,11 +251,25 @@ def main(argv=None):
             measured = linearity.measure(current, references, gain)
 
         if transients:
-            # carries, each within 1 LSB of the transistor sweep's endpoint LSB
+            # carries, each within 1 LSB of the transistor sweep's endpoint LSB, and the glitches they give
             simulate(folder, "carry", carry_deck(rng))
             transistor_carry = model.carry_settle_times(folder / "carry.dat", measured["lsb"])
+            glitches = model.carry_glitches(folder / "carry.dat", measured["lsb"])
+
+        # The module has no range of its own. Its currents, and the reference they are held against, are
+        # those of the block runs in this run's range.
+        card = model.model_card("rakmono_model", values, rise, fall, glitches)
+
+        # model sweep
+        simulate(folder, "model", model_deck(card))
+        _, modelled_current = read_sweep(folder / "model.dat", 2, 0, linearity.CODES - 1)
+        modelled = linearity.measure(modelled_current, np.full(linearity.CODES, reference), gain)
+
+        if transients:
             simulate(folder, "model_carry", model_carry_deck(card))
             model_carry = model.carry_settle_times(folder / "model_carry.dat", measured["lsb"])
+            simulate(folder, "model_step", model_step_deck(card))
+            steps = model.step_comparison(folder / "step.dat", folder / "model_step.dat", measured["lsb"])
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -261,6 +277,14 @@ def main(argv=None):
     print(f"range {rng}: code 1023 against {gain:.9g} times the reference current")
     for name, value in values.items():
         print(f"parameter {name} = {value:.6e}")
+    if glitches:
+        edge, threshold = model.switch_edge(glitches["on"]["delay"], glitches["off"]["delay"])
+        print(f"parameter switch_edge_time_constant = {edge:.6e}")
+        print(f"parameter switch_threshold = {threshold:.6f}")
+        for word, glitch in glitches.items():
+            print(f"parameter switch_{word}_charge = {glitch['charge']:.6e}")
+            print(f"parameter switch_{word}_time_constant = {glitch['time_constant']:.6e}")
+            print(f"switch {word} delay from the carry run: {glitch['delay'] * 1e9:.3f} ns")
     print("from the Verilog-A model, with parameters from this run's block runs:")
     if transients:
         figure("rise_time_constant_ns", rise * 1e9)
@@ -278,6 +302,7 @@ def main(argv=None):
     figure("draw_check_na", abs(fullscale_state - current[-1]) * 1e9)
     print("from the model against the transistor sweep:")
     figure("dnl_agreement_lsb", abs(modelled["max_dnl_lsb"] - measured["max_dnl_lsb"]))
+    figure("dnl_difference_lsb", np.abs(modelled["dnl"] - measured["dnl"]).max())
     if not transients:
         return 0
 
@@ -292,7 +317,27 @@ def main(argv=None):
     for word in ("rise", "fall"):
         figure(f"transistor_{word}_settle_ns", transistor_carry[word] * 1e9)
         figure(f"model_{word}_settle_ns", model_carry[word] * 1e9)
-        figure(f"{word}_settle_difference_ns", abs(transistor_carry[word] - model_carry[word]) * 1e9)
+        difference = abs(transistor_carry[word] - model_carry[word])
+        figure(f"{word}_settle_difference_ns", difference * 1e9)
+        if transistor_carry[word] > 0:
+            figure(f"{word}_settle_difference_pct", 100 * difference / transistor_carry[word])
+        else:
+            print(f"note: the transistors' {word} settles at once, so its difference has no per cent")
+
+    print("steps 0 to 1023 (rise) and back (fall), to within 1 LSB of the value at the end of each hold, and the"
+          " largest difference between the transistors' and the model's drain currents until the next edge, in"
+          f" per cent of the transistor sweep's code-1023 current ({current[-1] * 1e3:.4f} mA):")
+    holds = {"rise": STEP_DOWN_AT - STEP_UP_AT, "fall": STEP_STOP - STEP_DOWN_AT}
+    for word in ("rise", "fall"):
+        for whose, settle in zip(("the transistors'", "the model's"), steps[word]["settle"]):
+            if settle > 0.5 * holds[word]:
+                print(f"note: {whose} step {word} took more than half its {holds[word] * 1e9:.0f} ns hold,"
+                      " so the value it settled to may still be moving")
+    for word in ("rise", "fall"):
+        transistor_settle, model_settle = steps[word]["settle"]
+        figure(f"transistor_step_{word}_settle_ns", transistor_settle * 1e9)
+        figure(f"model_step_{word}_settle_ns", model_settle * 1e9)
+        figure(f"step_{word}_difference_pct", 100 * steps[word]["difference"] / current[-1])
     return 0
 
 

@@ -6,7 +6,9 @@ module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code
     inout vdd, vss, out, dump;
     input code_9, code_8, code_7, code_6, code_5, code_4, code_3, code_2, code_1, code_0;
     electrical vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code_4, code_3, code_2, code_1, code_0;
-    electrical level;
+    electrical level, spread;
+    electrical gate_0, gate_1, gate_2, gate_3, gate_4, gate_5, gate_6, gate_7;
+    electrical gate_8, gate_9, gate_10, gate_11, gate_12, gate_13, gate_14;
 
     // sources in the output state, at 0 V on out
     parameter real output_current_0 = 100e-6 from (0:inf);  // A
@@ -62,8 +64,19 @@ module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code
     parameter real rise_time_constant = 5e-9 from (0:inf);  // s, target above the output
     parameter real fall_time_constant = 5e-9 from (0:inf);  // s, target at or below the output
 
+    // carry glitch: each out switch's gate is a first-order edge, and the switch changes state as the gate
+    // crosses its threshold; it then passes a charge to out in the step's own direction, spread over a time
+    // constant, with a charge and a time constant for each direction
+    parameter real switch_edge_time_constant = 0 from [0:inf);  // s
+    parameter real switch_threshold = 0.5 from (0:1);  // of the gate's swing, from off to on
+    parameter real switch_on_charge = 0;  // C
+    parameter real switch_on_time_constant = 1e-9 from [0:inf);  // s
+    parameter real switch_off_charge = 0;  // C
+    parameter real switch_off_time_constant = 1e-9 from [0:inf);  // s
+
     real threshold, total, below, steered, share, divided, target, tau, leak, leakage;
-    integer segment;
+    real spreading, charge, glitch;
+    integer segment, switched;
 
     analog begin
         // no register here: out follows the code pins
@@ -150,12 +163,54 @@ module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code
             tau = fall_time_constant;
         I(level) <+ tau * ddt(V(level)) - (1e3 * target - V(level));
 
+        // Gates of the out switches of sources 0 to 14 (15 is never at out). Their time constant is the same
+        // both ways, because gates whose time constant followed the direction of their step stalled ngspice
+        // at the carry's edge ("timestep too small"), so the threshold sets the two delays.
+        I(gate_0) <+ switch_edge_time_constant * ddt(V(gate_0)) - ((segment > 0) - V(gate_0));
+        I(gate_1) <+ switch_edge_time_constant * ddt(V(gate_1)) - ((segment > 1) - V(gate_1));
+        I(gate_2) <+ switch_edge_time_constant * ddt(V(gate_2)) - ((segment > 2) - V(gate_2));
+        I(gate_3) <+ switch_edge_time_constant * ddt(V(gate_3)) - ((segment > 3) - V(gate_3));
+        I(gate_4) <+ switch_edge_time_constant * ddt(V(gate_4)) - ((segment > 4) - V(gate_4));
+        I(gate_5) <+ switch_edge_time_constant * ddt(V(gate_5)) - ((segment > 5) - V(gate_5));
+        I(gate_6) <+ switch_edge_time_constant * ddt(V(gate_6)) - ((segment > 6) - V(gate_6));
+        I(gate_7) <+ switch_edge_time_constant * ddt(V(gate_7)) - ((segment > 7) - V(gate_7));
+        I(gate_8) <+ switch_edge_time_constant * ddt(V(gate_8)) - ((segment > 8) - V(gate_8));
+        I(gate_9) <+ switch_edge_time_constant * ddt(V(gate_9)) - ((segment > 9) - V(gate_9));
+        I(gate_10) <+ switch_edge_time_constant * ddt(V(gate_10)) - ((segment > 10) - V(gate_10));
+        I(gate_11) <+ switch_edge_time_constant * ddt(V(gate_11)) - ((segment > 11) - V(gate_11));
+        I(gate_12) <+ switch_edge_time_constant * ddt(V(gate_12)) - ((segment > 12) - V(gate_12));
+        I(gate_13) <+ switch_edge_time_constant * ddt(V(gate_13)) - ((segment > 13) - V(gate_13));
+        I(gate_14) <+ switch_edge_time_constant * ddt(V(gate_14)) - ((segment > 14) - V(gate_14));
+
+        // out switches that have changed state
+        switched = (V(gate_0) > switch_threshold) + (V(gate_1) > switch_threshold) + (V(gate_2) > switch_threshold)
+                 + (V(gate_3) > switch_threshold) + (V(gate_4) > switch_threshold) + (V(gate_5) > switch_threshold)
+                 + (V(gate_6) > switch_threshold) + (V(gate_7) > switch_threshold) + (V(gate_8) > switch_threshold)
+                 + (V(gate_9) > switch_threshold) + (V(gate_10) > switch_threshold)
+                 + (V(gate_11) > switch_threshold) + (V(gate_12) > switch_threshold)
+                 + (V(gate_13) > switch_threshold) + (V(gate_14) > switch_threshold);
+
+        // their charge, with spread counting the switches whose charge has reached out:
+        //     time_constant * ddt(V(spread)) = switched - V(spread),  glitch = charge * ddt(V(spread))
+        // the glitch is written without ddt, which OpenVAF would solve as an extra implicit equation
+        if (switched > V(spread)) begin
+            spreading = switch_on_time_constant;
+            charge = switch_on_charge;
+        end else begin
+            spreading = switch_off_time_constant;
+            charge = switch_off_charge;
+        end
+        I(spread) <+ spreading * ddt(V(spread)) - (switched - V(spread));
+        glitch = 0;
+        if (spreading > 0)
+            glitch = charge * (switched - V(spread)) / spreading;
+
         // Sources k to 15 have their out switches off. Each leaks from its source, so the leakage leaves
         // dump, except the divider's own, which leaves its source's current before the branches share it.
         leak = idle_leakage_current - idle_leakage_conductance * V(out, vss);
         leakage = (16 - segment) * leak - share * leak;
 
-        I(vdd, out) <+ 1e-3 * V(level) + leakage - segment * output_conductance * V(out, vss);
+        I(vdd, out) <+ 1e-3 * V(level) + leakage + glitch - segment * output_conductance * V(out, vss);
         I(vdd, dump) <+ total - 1e-3 * V(level) - leakage;
     end
 endmodule

@@ -204,10 +204,43 @@ def parameters(blocks, conductance, leakage):
     return {name: float(values[name]) for name in order}, float(np.mean(reference)), fullscale_current
 
 
-def model_card(name, values, rise_time, fall_time):
-    """Return the .model line of the compiled Verilog-A module."""
+def switch_edge(on_delay, off_delay):
+    """Return the gate time constant and threshold that turn a switch on after on_delay and off after off_delay.
+
+    A first-order gate from 0 crosses threshold after tau * ln(1 / (1 - threshold)) going up, and from 1
+    after tau * ln(1 / threshold) going down, so exp(-on_delay / tau) + exp(-off_delay / tau) = 1, which
+    has one root between the two delays over ln 2. A delay of zero against one that is not would need a
+    threshold at a rail, so it is raised to a thousandth of the other.
+    """
+    if on_delay < 0 or off_delay < 0:
+        raise DataError(f"switch delays {on_delay:g} and {off_delay:g} s, expected neither negative")
+    longer = max(on_delay, off_delay)
+    if longer == 0:
+        return 0.0, 0.5
+    on_delay, off_delay = max(on_delay, 1e-3 * longer), max(off_delay, 1e-3 * longer)
+    low, high = min(on_delay, off_delay) / np.log(2), longer / np.log(2)
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if np.exp(-on_delay / middle) + np.exp(-off_delay / middle) > 1:
+            high = middle
+        else:
+            low = middle
+    tau = 0.5 * (low + high)
+    return float(tau), float(np.exp(-off_delay / tau))
+
+
+def model_card(name, values, rise_time, fall_time, glitches=None):
+    """Return the .model line of the compiled Verilog-A module.
+
+    glitches: the carries' excursions as carry_glitches gives them, or None for a module without them.
+    """
     words = [f"{key}={value:.9e}" for key, value in values.items()]
     words += [f"rise_time_constant={rise_time:.4e}", f"fall_time_constant={fall_time:.4e}"]
+    if glitches:
+        edge, threshold = switch_edge(glitches["on"]["delay"], glitches["off"]["delay"])
+        words += [f"switch_edge_time_constant={edge:.6e}", f"switch_threshold={threshold:.9f}"]
+        for word, glitch in glitches.items():
+            words += [f"switch_{word}_{key}={glitch[key]:.6e}" for key in ("charge", "time_constant")]
     return f".model {name} rakmono " + " ".join(words)
 
 
@@ -279,14 +312,13 @@ def time_constants(path, rise_at, fall_at, stop):
 HELD_BEFORE_EDGE = 1e-9
 
 
-def carry_settle_times(path, lsb):
-    """Return the up and down carries' settle times and their holds, in seconds.
+def read_steps(path, lsb):
+    """Return the waveform of a run that steps up once and back down once, with its edges and settled values.
 
     path: time, output current and a line that rises at the drivers' inputs with the step up and falls
-    with the step down, once each. A carry's settle time runs from that edge (the line's 50 % crossing)
-    to the last instant at which the output is more than lsb from its final value, the output 1 ns
-    before the next edge or at the end of the run. Each step must move the output by more than half
-    an LSB in its direction, or it did not happen.
+    with the step down, once each. The value a step settles to is the output 1 ns before the next edge,
+    or at the end of the run. Each step must move the output by more than half an LSB in its direction,
+    or it did not happen.
     """
     if not lsb > 0:
         raise DataError(f"LSB is {lsb:g} A, expected positive")
@@ -310,9 +342,103 @@ def carry_settle_times(path, lsb):
         raise DataError(f"{path}: output rose by {rose:.3g} LSB at the step up, so it did not step up")
     if fell <= 0.5:
         raise DataError(f"{path}: output fell by {fell:.3g} LSB at the step down, so it did not step down")
-    rise = settle_time(time, current, up, down - HELD_BEFORE_EDGE, high, lsb)
-    fall = settle_time(time, current, down, time[-1], low, lsb)
-    return {"rise": rise, "fall": fall, "rise_hold": down - up, "fall_hold": time[-1] - down}
+    return {"time": time, "current": current, "up": up, "down": down, "high": high, "low": low,
+            "ends": {"rise": (up, down - HELD_BEFORE_EDGE, high), "fall": (down, time[-1], low)}}
+
+
+def carry_settle_times(path, lsb):
+    """Return the up and down steps' settle times and their holds, in seconds.
+
+    A step's settle time runs from its edge (the line's 50 % crossing) to the last instant at which the
+    output is more than lsb from its settled value, as read_steps reads the file.
+    """
+    run = read_steps(path, lsb)
+    times = {word: settle_time(run["time"], run["current"], *run["ends"][word], lsb) for word in ("rise", "fall")}
+    return {**times, "rise_hold": run["down"] - run["up"], "fall_hold": run["time"][-1] - run["down"]}
+
+
+def excursion(time, current, edge, end, final, lsb):
+    """Return the last excursion of a step past lsb as a charge, a delay and a time constant.
+
+    The excursion is the last lobe of (current - final) between edge and end that leaves the lsb band,
+    from the zero crossing before it to the one after it (or end). Its time constant is the decay from
+    the last instant at half its peak to the last at lsb, the step's settle instant. The exponential with
+    that time constant through the settle instant, begun at delay after the edge, holds the lobe's
+    charge, so that the model settles when the transistors do. Where that would need a negative delay the
+    delay is zero and the charge is the exponential's own. A step that never leaves the band gives none.
+    """
+    settle = settle_time(time, current, edge, end, final, lsb)
+    if settle == 0:
+        return {"charge": 0.0, "delay": 0.0, "time_constant": 0.0}
+    inside = (time > edge) & (time <= end)
+    times = np.concatenate(([edge], time[inside]))
+    error = np.concatenate(([np.interp(edge, time, current)], current[inside])) - final
+
+    # the lobe around the last point outside the band, between sign changes
+    outside = np.flatnonzero(np.abs(error) > lsb)[-1]
+    sign = np.sign(error[outside])
+    before = np.flatnonzero(np.sign(error[:outside]) != sign)
+    after = np.flatnonzero(np.sign(error[outside:]) != sign)
+    first = before[-1] + 1 if before.size else 0
+    last = outside + after[0] if after.size else len(times)
+    lobe_times, lobe = times[first:last], error[first:last]
+    if before.size:
+        fraction = error[first - 1] / (error[first - 1] - error[first])
+        lobe_times = np.concatenate(([times[first - 1] + fraction * (times[first] - times[first - 1])], lobe_times))
+        lobe = np.concatenate(([0.0], lobe))
+    charge = abs(np.trapezoid(lobe, lobe_times))
+    peak = np.abs(lobe).max()
+
+    # decay from half the peak to the band, or from the peak where half of it is inside the band
+    if peak > 2 * lsb:
+        start, level = edge + settle_time(time, current, edge, end, final, peak / 2), peak / 2
+    else:
+        start, level = lobe_times[np.argmax(np.abs(lobe))], peak
+    time_constant = (edge + settle - start) / np.log(level / lsb)
+    if not time_constant > 0:
+        raise DataError(f"excursion of {peak / lsb:.3g} LSB after the edge at {edge:g} s reaches its last LSB"
+                        " at its peak, so it has no decay to fit")
+
+    amplitude = lsb * np.exp(settle / time_constant)
+    delay = time_constant * np.log(amplitude * time_constant / charge) if charge > 0 else 0.0
+    if delay <= 0:
+        delay, charge = 0.0, amplitude * time_constant
+    return {"charge": float(sign * charge), "delay": float(delay), "time_constant": float(time_constant)}
+
+
+def carry_glitches(path, lsb):
+    """Return the up and down carries' excursions, each as excursion gives it, with the charge signed in
+    the step's own direction: an out switch's turning on, then its turning off."""
+    run = read_steps(path, lsb)
+    glitches = {}
+    for word, direction in (("on", "rise"), ("off", "fall")):
+        glitch = excursion(run["time"], run["current"], *run["ends"][direction], lsb)
+        if direction == "fall":
+            glitch["charge"] = -glitch["charge"]
+        glitches[word] = glitch
+    return glitches
+
+
+def step_comparison(path, other, lsb):
+    """Return both runs' settle times for the step up and the step down, and their largest difference.
+
+    path and other are two runs of the same steps, each as read_steps reads it. The difference is the
+    largest |current| between them from each of path's edges to its next edge or its end, through both
+    runs' own time points.
+    """
+    runs = [read_steps(name, lsb) for name in (path, other)]
+    result = {}
+    for word in ("rise", "fall"):
+        start, stop, _ = runs[0]["ends"][word]
+        stop = runs[0]["down"] if word == "rise" else stop
+        for name, run in zip((path, other), runs):
+            if run["time"][0] > start or run["time"][-1] < stop:
+                raise DataError(f"{name}: run does not cover {start:g} to {stop:g} s")
+        grid = np.union1d(*(run["time"][(run["time"] > start) & (run["time"] <= stop)] for run in runs))
+        first, second = (np.interp(grid, run["time"], run["current"]) for run in runs)
+        result[word] = {"settle": [settle_time(run["time"], run["current"], *run["ends"][word], lsb) for run in runs],
+                        "difference": float(np.abs(first - second).max())}
+    return result
 
 
 def main(argv=None):

@@ -21,8 +21,10 @@ SHARE = {32: 0.50, 16: 0.26, 8: 0.12, 4: 0.065, 2: 0.031, 1: 0.0155}
 TERMINATING = 1 - sum(SHARE.values())
 CONDUCTANCE = 3e-9
 
-# leakage into out of a source's off out switch, and of a fed branch's off out-side pair
+# Leakage into out of a source's idle out switch, taken from that source, falling as out rises, and of a
+# fed branch's off out-side pair.
 SOURCE_LEAKAGE = 4e-9 * (1 + 0.1 * np.arange(SOURCES))
+IDLE_LEAKAGE, IDLE_CONDUCTANCE = 30e-9, 12e-9
 BRANCH_LEAKAGE = {weight: 0.5e-9 * weight ** 0.5 for weight in SHARE}
 
 
@@ -32,13 +34,18 @@ def write(path, header, rows):
     return path
 
 
+def leak(source, out_voltage):
+    return SOURCE_LEAKAGE[source] + IDLE_LEAKAGE - IDLE_CONDUCTANCE * out_voltage
+
+
 def currents(state, out_voltage):
     """Output and dump currents of the known DAC in one block-run state."""
     current = sum(OUTPUT[source] - CONDUCTANCE * out_voltage for source in state.out)
-    current += sum(SOURCE_LEAKAGE[source] for source in range(SOURCES) if source not in state.out)
-    dump = sum(DUMPED[source] for source in range(SOURCES) if source not in state.out and source != state.divider)
+    current += sum(leak(source, out_voltage) for source in range(SOURCES) if source not in state.out)
+    dump = sum(DUMPED[source] - leak(source, out_voltage) for source in range(SOURCES)
+               if source not in state.out and source != state.divider)
     if state.divider is not None:
-        fed = DIVIDER[state.divider]
+        fed = DIVIDER[state.divider] - leak(state.divider, out_voltage)
         for weight, share in SHARE.items():
             if state.bits & weight:
                 current += share * fed
@@ -49,33 +56,127 @@ def currents(state, out_voltage):
     return current, dump
 
 
+def voltage(index, state):
+    return 0.3 + 0.1 * len(state.out) / SOURCES + 0.001 * index
+
+
+# the idle state with out raised, as the bench sweeps it
+LEAKAGE_VOLTAGES = 0.3 + 0.05 * np.arange(15)
+
+
+def write_leakage(path, voltages=LEAKAGE_VOLTAGES, extra=lambda volts: 0 * volts):
+    idle = model.block_states()[model.STATES["idle"]]
+    rows = [[volts - voltages[0], *np.array(currents(idle, volts)) + [extra(volts), 0], volts] for volts in voltages]
+    return write(path, ["v-sweep", "iout", "idump", "v(out)"], rows)
+
+
 def block_runs(folder):
     """Block-run files of the known DAC, as the bench writes them."""
     rows = []
     for index, state in enumerate(model.block_states()):
-        voltage = 0.3 + 0.1 * len(state.out) / SOURCES + 0.001 * index
-        rows.append([index, *currents(state, voltage), REFERENCE, voltage])
+        rows.append([index, *currents(state, voltage(index, state)), REFERENCE, voltage(index, state)])
     blocks = write(folder / "blocks.dat", ["v-sweep", "iout", "idump", "iref", "v(out)"], rows)
 
     # out 0.4 V lower at code 1023
     fullscale = model.block_states()[model.FULLSCALE]
     conductance = write(folder / "conductance.dat", ["v-sweep", "iout", "v(out)"],
                         [[0, currents(fullscale, 0.72)[0], 0.72], [-0.4, currents(fullscale, 0.32)[0], 0.32]])
-    return blocks, conductance
+    return blocks, conductance, write_leakage(folder / "leakage.dat")
 
 
 def test_parameters_known_answer(tmp_path):
+    """Every parameter of the known DAC, each idle switch's leakage taken at the model's own V(out)."""
     values, reference, _ = model.parameters(*block_runs(tmp_path))
-    leakage = sum(BRANCH_LEAKAGE.values())
+    states = model.block_states()
+    mean = SOURCE_LEAKAGE.mean()
+    assert values["idle_leakage_current"] == pytest.approx(IDLE_LEAKAGE + mean, rel=1e-9)
+    assert values["idle_leakage_conductance"] == pytest.approx(IDLE_CONDUCTANCE, rel=1e-6)
+
+    # a source's own leakage against the mean, which the model adds back for every idle switch
+    branches = sum(BRANCH_LEAKAGE.values())
     for source in range(SOURCES):
-        assert values[f"output_current_{source}"] == pytest.approx(OUTPUT[source] - SOURCE_LEAKAGE[source], rel=1e-9)
-        assert values[f"divider_current_{source}"] == pytest.approx(DIVIDER[source] - leakage, rel=1e-9)
-    fed = DIVIDER[model.BRANCH_SOURCE]
+        own = mean - SOURCE_LEAKAGE[source]
+        assert values[f"output_current_{source}"] == pytest.approx(OUTPUT[source] + own, rel=1e-9)
+        assert values[f"divider_current_{source}"] == pytest.approx(DIVIDER[source] + own - branches, rel=1e-9)
+
+    # the branches at their own states' out voltages
     for weight, share in SHARE.items():
+        index = model.STATES[f"branch_{weight}"]
+        fed = DIVIDER[model.BRANCH_SOURCE] - leak(model.BRANCH_SOURCE, voltage(index, states[index]))
         assert values[f"branch_current_{weight}"] == pytest.approx(share * fed - BRANCH_LEAKAGE[weight], rel=1e-9)
+    index = model.STATES[f"divider_{model.BRANCH_SOURCE}"]
+    fed = DIVIDER[model.BRANCH_SOURCE] - leak(model.BRANCH_SOURCE, voltage(index, states[index]))
     assert values["terminating_current"] == pytest.approx(TERMINATING * fed, rel=1e-9)
-    assert values["output_conductance"] == pytest.approx(CONDUCTANCE, rel=1e-6)
+    assert values["output_conductance"] == pytest.approx(CONDUCTANCE, rel=1e-5)
     assert reference == pytest.approx(REFERENCE)
+
+
+def test_parameters_leave_leakage_out_of_the_branches(tmp_path):
+    """The branch currents do not carry the idle switches' leakage over the out voltages of their states.
+
+    Without the leakage term, branch 32 read its 16 idle switches' leakage at the dumped state's out
+    voltage less that at its own, here 16 * 12 nS * 16 mV = 3.1 nA.
+    """
+    values, _, _ = model.parameters(*block_runs(tmp_path))
+    states = model.block_states()
+    at_32, dumped = (model.STATES[name] for name in ("branch_32", f"dumped_{model.BRANCH_SOURCE}"))
+    fold = SOURCES * IDLE_CONDUCTANCE * (voltage(at_32, states[at_32]) - voltage(dumped, states[dumped]))
+    assert fold > 3e-9
+    fed = DIVIDER[model.BRANCH_SOURCE] - leak(model.BRANCH_SOURCE, voltage(at_32, states[at_32]))
+    assert abs(values["branch_current_32"] - (SHARE[32] * fed - BRANCH_LEAKAGE[32])) < 1e-3 * fold
+
+
+def test_idle_leakage_known_answer(tmp_path):
+    """The line through the sweep up to code 1023's out voltage, per switch, and no further."""
+    path = write_leakage(tmp_path / "leakage.dat", extra=lambda volts: np.where(volts > 0.62, 1e-6 * (volts - 0.62), 0))
+    total = sum(currents(model.block_states()[0], 0.3))
+    current, conductance = model.idle_leakage(path, 0.6, total)
+    assert current == pytest.approx(IDLE_LEAKAGE + SOURCE_LEAKAGE.mean(), rel=1e-9)
+    assert conductance == pytest.approx(IDLE_CONDUCTANCE, rel=1e-6)
+
+    # past 0.62 V the bend would lower the line's slope by tens of nS
+    _, bent = model.idle_leakage(path, 0.8, total)
+    assert bent < IDLE_CONDUCTANCE - 10e-9
+
+
+@pytest.mark.parametrize("voltages, top, message", [
+    (LEAKAGE_VOLTAGES, 1.2, r"out stops at 1 V, below code 1023's 1.2 V"),
+    (LEAKAGE_VOLTAGES, 0.33, r"2 rows up to code 1023's 0.33 V, expected at least 3"),
+    (LEAKAGE_VOLTAGES[::-1], 0.6, "does not rise"),
+])
+def test_idle_leakage_needs_the_codes_span(tmp_path, voltages, top, message):
+    path = write_leakage(tmp_path / "leakage.dat", voltages)
+    with pytest.raises(DataError, match=message):
+        model.idle_leakage(path, top, sum(currents(model.block_states()[0], 0.3)))
+
+
+def test_idle_leakage_false_operating_point_fails(tmp_path):
+    """A row at 60 mA, as the false operating points read, fails, and so does a row 0.2 % off the total."""
+    total = sum(currents(model.block_states()[0], 0.3))
+    for extra in (0.06, 2e-3 * total):
+        path = write_leakage(tmp_path / "leakage.dat", extra=lambda volts: np.where(abs(volts - 0.55) < 1e-6, extra, 0))
+        with pytest.raises(DataError, match=r"row 6 sends .* uA to out and dump, .* operating point is false"):
+            model.idle_leakage(path, 0.6, total)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("e-0", "x-0", 1), "is not a number"),
+    (lambda text: text[:-30], "truncated"),
+    (lambda text: text.replace(" idump", "", 1), "header has"),
+    (lambda text: "", "empty file"),
+])
+def test_garbled_leakage_sweep_fails(tmp_path, edit, message):
+    blocks, conductance, leakage = block_runs(tmp_path)
+    leakage.write_text(edit(leakage.read_text()))
+    with pytest.raises(DataError, match=message):
+        model.parameters(blocks, conductance, leakage)
+
+
+def test_missing_leakage_sweep_fails(tmp_path, cli):
+    blocks, conductance, _ = block_runs(tmp_path)
+    result = cli("model", blocks, conductance, tmp_path / "nofile.dat")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
 
 
 def test_states_drive_one_source_each():
@@ -98,15 +199,15 @@ def test_states_drive_one_source_each():
     (lambda text: text.replace(" v(out)", ""), "header has"),
 ])
 def test_garbled_block_runs_fail(tmp_path, edit, message):
-    blocks, conductance = block_runs(tmp_path)
+    blocks, conductance, leakage = block_runs(tmp_path)
     blocks.write_text(edit(blocks.read_text()))
     with pytest.raises(DataError, match=message):
-        model.parameters(blocks, conductance)
+        model.parameters(blocks, conductance, leakage)
 
 
 def test_missing_block_runs_fail(tmp_path, cli):
-    _, conductance = block_runs(tmp_path)
-    result = cli("model", tmp_path / "nofile.dat", conductance)
+    _, conductance, leakage = block_runs(tmp_path)
+    result = cli("model", tmp_path / "nofile.dat", conductance, leakage)
     assert result.returncode != 0
     assert "cannot read" in result.stderr
 
@@ -128,35 +229,35 @@ def shift_state(blocks, shifts):
 def test_false_operating_point_fails(tmp_path, shifts, state):
     """A state whose out and dump currents stray from the others' by twice the tolerance fails, the farther
     of two named."""
-    blocks, conductance = block_runs(tmp_path)
+    blocks, conductance, leakage = block_runs(tmp_path)
     shift_state(blocks, shifts)
     with pytest.raises(DataError, match=rf"state {state} sends .* uA to out and dump, .* operating point is false"):
-        model.parameters(blocks, conductance)
+        model.parameters(blocks, conductance, leakage)
 
 
 def test_small_stray_passes(tmp_path):
-    blocks, conductance = block_runs(tmp_path)
+    blocks, conductance, leakage = block_runs(tmp_path)
     shift_state(blocks, {10: 0.5e-3, 30: -0.5e-3})
-    values, _, _ = model.parameters(blocks, conductance)
-    assert values["output_current_0"] == pytest.approx(OUTPUT[0] - SOURCE_LEAKAGE[0], rel=1e-9)
+    values, _, _ = model.parameters(blocks, conductance, leakage)
+    assert values["output_current_0"] == pytest.approx(OUTPUT[0] - SOURCE_LEAKAGE[0] + SOURCE_LEAKAGE.mean(), rel=1e-9)
 
 
 @pytest.mark.parametrize("row", [0, 1])
 def test_false_conductance_point_fails(tmp_path, row):
     """Either point of the conductance run at 60 mA and 1.3 V, as the false operating points read, fails."""
-    blocks, conductance = block_runs(tmp_path)
+    blocks, conductance, leakage = block_runs(tmp_path)
     rows = np.loadtxt(conductance, skiprows=1)
     rows[row, 1:] = [0.06, 1.3]
     write(conductance, ["v-sweep", "iout", "v(out)"], rows)
     with pytest.raises(DataError, match=r"code 1023 gives 60000 uA at 1.3 V, .* operating point is false"):
-        model.parameters(blocks, conductance)
+        model.parameters(blocks, conductance, leakage)
 
 
 def test_negative_conductance_fails(tmp_path):
-    blocks, conductance = block_runs(tmp_path)
+    blocks, conductance, leakage = block_runs(tmp_path)
     write(conductance, ["v-sweep", "iout", "v(out)"], [[0, 1.6e-3, 0.72], [-0.4, 1.6e-3 - 1e-9, 0.32]])
     with pytest.raises(DataError, match="negative"):
-        model.parameters(blocks, conductance)
+        model.parameters(blocks, conductance, leakage)
 
 
 # the step run: code 0 to 1023 with its select line's edge at RISE_EDGE, back to 0 at FALL_EDGE
@@ -358,6 +459,164 @@ def test_missing_carry_run_fails(tmp_path):
         model.carry_settle_times(tmp_path / "carry.dat", LSB)
 
 
+# carry glitches: a fast spike, a swing back until the delay, then the excursion that sets the settle time
+GLITCH = {"on": (0.15e-12, 3e-9, 3e-9), "off": (0.25e-12, 7e-9, 2.5e-9)}
+
+
+def glitch_waveform(time, on=GLITCH["on"], off=GLITCH["off"], lobe=None, spike=150 * LSB):
+    """511, 512 from UP_EDGE and 511 again from DOWN_EDGE, each step with a spike in its direction, a swing
+    against it until its delay, and then its charge as an exponential in its direction, or as lobe of the
+    time since the delay."""
+    current = np.where((time > UP_EDGE) & (time <= DOWN_EDGE), AT_511 + 1.02 * LSB, AT_511)
+    for edge, (charge, delay, tau), sign, stop in ((UP_EDGE, on, 1, DOWN_EDGE), (DOWN_EDGE, off, -1, np.inf)):
+        after = (time > edge) & (time <= stop)
+        since = time[after] - edge
+        shape = (lobe or (lambda late: charge / tau * np.exp(-late / tau)))(since - delay) * (since > delay)
+        swing = spike * np.exp(-since / 0.2e-9) - 40 * LSB * ((since > 0.6e-9) & (since <= delay))
+        current[after] += sign * (swing + shape)
+    return current
+
+
+def write_glitch(path, current):
+    time = np.linspace(0, CARRY_STOP, 42001)
+    return write_carry(path, time, current(time), carry_line(time))
+
+
+def test_carry_glitches_known_answer(tmp_path):
+    """Charge, delay and time constant of each carry's last excursion, the charge in the step's direction."""
+    path = write_glitch(tmp_path / "carry.dat", glitch_waveform)
+    glitches = model.carry_glitches(path, LSB)
+    for word, (charge, delay, tau) in GLITCH.items():
+        assert glitches[word]["charge"] == pytest.approx(charge, rel=0.01), word
+        assert glitches[word]["delay"] == pytest.approx(delay, rel=0.01), word
+        assert glitches[word]["time_constant"] == pytest.approx(tau, rel=1e-3), word
+
+    # the exponential from the delay settles where the transistors' carry does
+    settle = model.carry_settle_times(path, LSB)
+    for word, direction in (("on", "rise"), ("off", "fall")):
+        charge, delay, tau = (glitches[word][key] for key in ("charge", "delay", "time_constant"))
+        assert delay + tau * np.log(charge / (tau * LSB)) == pytest.approx(settle[direction], rel=1e-3)
+
+
+def test_carry_glitch_against_the_step(tmp_path):
+    """An excursion against the step's direction gives a negative charge."""
+    path = write_glitch(tmp_path / "carry.dat", lambda time: glitch_waveform(time, on=(-0.1e-12, 3e-9, 3e-9)))
+    glitches = model.carry_glitches(path, LSB)
+    assert glitches["on"]["charge"] == pytest.approx(-0.1e-12, rel=0.01)
+    assert glitches["off"]["charge"] == pytest.approx(GLITCH["off"][0], rel=0.01)
+
+
+def test_carry_glitch_of_a_clean_step(tmp_path):
+    time = np.linspace(0, CARRY_STOP, 42001)
+    current = np.where((time > UP_EDGE) & (time <= DOWN_EDGE), AT_511 + 1.2 * LSB, AT_511)
+    glitches = model.carry_glitches(write_carry(tmp_path / "carry.dat", time, current, carry_line(time)), LSB)
+    assert glitches == {word: {"charge": 0.0, "delay": 0.0, "time_constant": 0.0} for word in ("on", "off")}
+
+
+def test_carry_glitch_barely_past_the_band(tmp_path):
+    """An excursion under 2 LSB decays from its peak, since half of it is inside the band."""
+    small = (1.6 * LSB * 2e-9, 5e-9, 2e-9)
+    path = write_glitch(tmp_path / "carry.dat", lambda time: glitch_waveform(time, on=small))
+    glitch = model.carry_glitches(path, LSB)["on"]
+    assert glitch["time_constant"] == pytest.approx(2e-9, rel=0.01)
+    assert glitch["delay"] == pytest.approx(5e-9, rel=0.01)
+
+
+def test_carry_glitch_with_more_charge_than_its_decay(tmp_path):
+    """A lobe that holds 40 LSB for 1 ns and then decays from 18 LSB has more charge than the exponential
+    through its settle instant, which would need a negative delay: the delay is zero and the charge is
+    the exponential's."""
+    def plateau(late):
+        return LSB * np.where(late < 1e-9, 40.0, 18 * np.exp(-(late - 1e-9) / 2e-9))
+
+    path = write_glitch(tmp_path / "carry.dat",
+                        lambda time: glitch_waveform(time, off=(0, 0, 1), lobe=plateau, spike=0))
+    glitch = model.carry_glitches(path, LSB)["off"]
+    settle = model.carry_settle_times(path, LSB)["fall"]
+    tau = (settle - 1e-9) / np.log(20)
+    assert glitch["delay"] == 0
+    assert glitch["time_constant"] == pytest.approx(tau, rel=0.01)
+    assert glitch["charge"] == pytest.approx(glitch["time_constant"] * LSB * np.exp(settle / glitch["time_constant"]),
+                                             rel=1e-6)
+    assert glitch["charge"] < LSB * (40e-9 + 36e-9)
+
+
+@pytest.mark.parametrize("edit, message", GARBLE)
+def test_garbled_carry_run_fails_its_glitches(tmp_path, edit, message):
+    path = write_glitch(tmp_path / "carry.dat", glitch_waveform)
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(DataError, match=message):
+        model.carry_glitches(path, LSB)
+
+
+def test_missing_carry_run_fails_its_glitches(tmp_path):
+    with pytest.raises(DataError, match="cannot read"):
+        model.carry_glitches(tmp_path / "carry.dat", LSB)
+
+
+@pytest.mark.parametrize("on, off", [(3e-9, 7e-9), (7e-9, 2e-9), (4e-9, 4e-9), (1e-9, 20e-9)])
+def test_switch_edge_gives_both_delays(on, off):
+    tau, threshold = model.switch_edge(on, off)
+    assert tau * np.log(1 / (1 - threshold)) == pytest.approx(on, rel=1e-9)
+    assert tau * np.log(1 / threshold) == pytest.approx(off, rel=1e-9)
+    if on == off:
+        assert threshold == pytest.approx(0.5) and tau == pytest.approx(on / np.log(2))
+
+
+def test_switch_edge_without_delays():
+    assert model.switch_edge(0.0, 0.0) == (0.0, 0.5)
+
+    # one delay of zero becomes a thousandth of the other
+    tau, threshold = model.switch_edge(0.0, 5e-9)
+    assert tau * np.log(1 / (1 - threshold)) == pytest.approx(5e-12, rel=1e-6)
+    assert tau * np.log(1 / threshold) == pytest.approx(5e-9, rel=1e-9)
+    with pytest.raises(DataError, match="negative"):
+        model.switch_edge(-1e-9, 5e-9)
+
+
+# the step run's 0 to 1023 and back, as the transistors' and the model's
+STEP_FULL = 1023 * LSB
+
+
+def step_run(path, tail, spike=0.0, start=0.0, stop=STEP_STOP):
+    """Steps at RISE_EDGE and FALL_EDGE, each decaying onto its code by tail (amplitude, time constant), the
+    step up with a spike of spike for 0.5 ns after its edge."""
+    time = np.linspace(start, stop, 14001)
+    current = np.where((time > RISE_EDGE) & (time <= FALL_EDGE), STEP_FULL, 0.0)
+    amplitude, tau = tail
+    for edge, end in ((RISE_EDGE, FALL_EDGE), (FALL_EDGE, np.inf)):
+        after = (time > edge) & (time <= end)
+        current[after] += amplitude * np.exp(-(time[after] - edge) / tau)
+    current[(time > RISE_EDGE) & (time <= RISE_EDGE + 0.5e-9)] += spike
+    return write_step(path, time, current, step_line(time))
+
+
+def test_step_comparison_known_answer(tmp_path):
+    transistors = step_run(tmp_path / "step.dat", (-300 * LSB, 6e-9), spike=4 * STEP_FULL)
+    modelled = step_run(tmp_path / "model_step.dat", (100 * LSB, 2e-9))
+    steps = model.step_comparison(transistors, modelled, LSB)
+    for word in ("rise", "fall"):
+        assert steps[word]["settle"][0] == pytest.approx(6e-9 * np.log(300), rel=5e-3), word
+        assert steps[word]["settle"][1] == pytest.approx(2e-9 * np.log(100), rel=5e-3), word
+
+    # the spike of four times full scale, less the two tails at its end, 300 LSB below and 100 above at the edge
+    spike_end = 4 * STEP_FULL - LSB * (300 * np.exp(-0.5 / 6) + 100 * np.exp(-0.5 / 2))
+    assert steps["rise"]["difference"] == pytest.approx(spike_end, rel=1e-3)
+    assert steps["fall"]["difference"] == pytest.approx(400 * LSB, rel=1e-2)
+
+
+def test_step_comparison_needs_both_runs(tmp_path):
+    transistors = step_run(tmp_path / "step.dat", (-300 * LSB, 6e-9))
+    short = step_run(tmp_path / "model_step.dat", (100 * LSB, 2e-9), stop=100e-9)
+    with pytest.raises(DataError, match="does not cover"):
+        model.step_comparison(transistors, short, LSB)
+    with pytest.raises(DataError, match="cannot read"):
+        model.step_comparison(transistors, tmp_path / "nofile.dat", LSB)
+    short.write_text(short.read_text()[:-30])
+    with pytest.raises(DataError, match="truncated"):
+        model.step_comparison(transistors, short, LSB)
+
+
 def compile_model(folder):
     osdi = folder / "rakmono.osdi"
     subprocess.run(["openvaf", str(ROOT / "model/rakmono.va"), "-o", str(osdi)], check=True, capture_output=True)
@@ -399,11 +658,17 @@ def test_compiled_model_follows_its_equation(tmp_path):
     divider = np.array([values[f"divider_current_{source}"] for source in range(SOURCES)])
     branches = np.array([values[f"branch_current_{weight}"] for weight in model.WEIGHTS])
     share = branches / (branches.sum() + values["terminating_current"])
+    leak = values["idle_leakage_current"] - values["idle_leakage_conductance"] * out
+    assert 16 * leak > 100 * 1e-7 * LSB
     for code in codes:
         segment, fine = divmod(code, 64)
         steered = share[(fine & np.array(model.WEIGHTS)) > 0].sum()
-        expected = output[:segment].sum() + divider[segment] * steered - segment * values["output_conductance"] * out
-        dumped = output[segment + 1:].sum() + divider[segment] * (1 - steered)
+
+        # sources k to 15 leak into out, the divider's source out of its own current
+        leakage = (SOURCES - segment) * leak - steered * leak
+        expected = (output[:segment].sum() + divider[segment] * steered + leakage
+                    - segment * values["output_conductance"] * out)
+        dumped = output[segment + 1:].sum() + divider[segment] * (1 - steered) - leakage
         assert printed[code][0] == pytest.approx(expected, rel=1e-7, abs=1e-12), code
         assert printed[code][1] == pytest.approx(dumped, rel=1e-6, abs=1e-12), code
 
@@ -412,7 +677,8 @@ def test_compiled_model_settles_by_direction(tmp_path):
     """The Verilog-A module at fixed out voltage, stepped up and then down, against its equation.
 
     tau * d(level)/dt = target - level, with the rising time constant on the way up and the falling one
-    on the way down, and out at 0.5 V through each output source's conductance at once.
+    on the way down, and out at 0.5 V through each output source's conductance and the idle switches'
+    leakage at once. The module has no glitches here.
     """
     osdi = compile_model(tmp_path)
     values, _, _ = model.parameters(*block_runs(tmp_path))
@@ -445,7 +711,11 @@ def test_compiled_model_settles_by_direction(tmp_path):
         return output[:segment].sum() + divider[segment] * share[(fine & np.array(model.WEIGHTS)) > 0].sum()
 
     def conductance(code):
-        return code // 64 * values["output_conductance"] * out
+        """Out's own terms: the sources' conductance, less the idle switches' leakage."""
+        segment, fine = divmod(code, 64)
+        leak = values["idle_leakage_current"] - values["idle_leakage_conductance"] * out
+        steered = share[(fine & np.array(model.WEIGHTS)) > 0].sum()
+        return segment * values["output_conductance"] * out - (SOURCES - segment - steered) * leak
 
     # first-order lag from one target to the next
     start, middle, end = (target(code) for code in codes)
@@ -463,6 +733,48 @@ def test_compiled_model_settles_by_direction(tmp_path):
         # 1e-4 of the 1.25 mA step is 0.08 LSB
         assert np.interp(instant, time, current) == pytest.approx(expected, abs=1e-4 * (middle - start)), \
             (instant, result.stdout[-2000:] + result.stderr[-2000:])
+
+
+def test_compiled_model_glitch_follows_its_equation(tmp_path):
+    """The Verilog-A module at fixed out voltage through 511, 512, 511 and 1023, with glitches.
+
+    Each out switch that changes state passes its direction's charge as charge / tau * exp(-t / tau),
+    from its delay after the code's edge on, so 512 to 511 takes one switch's charge away from out and
+    511 to 1023 gives eight switches' at once.
+    """
+    osdi = compile_model(tmp_path)
+    values, _, _ = model.parameters(*block_runs(tmp_path))
+    glitches = {word: dict(zip(("charge", "delay", "time_constant"), GLITCH[word])) for word in GLITCH}
+    codes, edges, stop = (511, 512, 511, 1023), (5e-9, 45e-9, 85e-9), 125e-9
+    out = 0.5
+
+    card = model.model_card("dac", values, 10e-12, 10e-12, glitches)
+    deck = ["* compiled model with glitches", "vvdd vdd 0 1.8", f"vout out 0 {out}", "vdump dump 0 0",
+            f"nmodel vdd 0 out dump {PINS} dac", card]
+    for bit in range(10):
+        levels = [1.8 * (code >> bit & 1) for code in codes]
+        points = [f"0 {levels[0]}"]
+        for edge, before, after in zip(edges, levels, levels[1:]):
+            points += [f"{edge - 5e-12:.6e} {before}", f"{edge + 5e-12:.6e} {after}"]
+        deck.append(f"vcode_{bit} code_{bit} 0 pwl({' '.join(points)})")
+    deck += [".option reltol=1e-6 abstol=1e-13 method=gear", ".control", f"pre_osdi {osdi}",
+             f"tran 10p {stop:g} 0 10p", "set wr_singlescale", "set wr_vecnames", "wrdata glitch.dat i(vout)",
+             ".endc", ".end"]
+    (tmp_path / "glitch.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "glitch.sp"], cwd=tmp_path, capture_output=True, text=True)
+    time, current = read_columns(tmp_path / "glitch.dat", 2)
+
+    for index, edge in enumerate(edges):
+        count = codes[index + 1] // 64 - codes[index] // 64
+        charge, delay, tau = GLITCH["on" if count > 0 else "off"]
+        final = np.interp(edges[index + 1] - 1e-9 if index + 1 < len(edges) else stop, time, current)
+
+        # nothing until the delay, then the count's charge in the step's direction
+        assert np.interp(edge + delay - 0.3e-9, time, current) == pytest.approx(final, abs=0.01 * LSB), edge
+        for late in (0.3e-9, 1e-9, 3e-9, 6e-9):
+            error = np.interp(edge + delay + late, time, current) - final
+            assert error == pytest.approx(count * charge / tau * np.exp(-late / tau), rel=0.02), \
+                (edge, late, result.stdout[-2000:] + result.stderr[-2000:])
 
 
 def load_bench():
@@ -512,10 +824,13 @@ def bench(tmp_path, monkeypatch):
             write(folder / "transistor.dat", ["v-sweep", "iout", "iref"],
                   np.column_stack([codes, sweep, np.full(1024, REFERENCE)]))
         elif name == "carry":
-            write_carry(folder / "carry.dat", carry_time, carry_waveform(carry_time), carry_line(carry_time))
+            write_carry(folder / "carry.dat", carry_time, glitch_waveform(carry_time), carry_line(carry_time))
         elif name == "model_carry":
             current = np.where(carry_line(carry_time) > 0.9, AT_511 + LSB, AT_511)
             write_carry(folder / "model_carry.dat", carry_time, current, carry_line(carry_time))
+        elif name == "model_step":
+            write_step(folder / "model_step.dat", step_time, step_waveform(step_time, rise_tau=1e-9, fall_tau=1e-9),
+                       step_line(step_time))
 
     monkeypatch.setattr(bench, "simulate", simulate)
     bench.written = written
@@ -525,28 +840,60 @@ def bench(tmp_path, monkeypatch):
 def test_bench_prints_both_time_constants_and_carries(bench, capsys):
     assert bench.main([]) == 0
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M)}
-    assert list(bench.written) == ["blocks", "step", "model", "transistor", "carry", "model_carry"]
+    assert list(bench.written) == ["blocks", "step", "transistor", "carry", "model", "model_carry", "model_step"]
 
     assert figures["rise_time_constant_ns"] == pytest.approx(RISE_TAU * 1e9, rel=0.01)
     assert figures["fall_time_constant_ns"] == pytest.approx(FALL_TAU * 1e9, rel=0.01)
-    rise, fall = DIP_TAU * np.log(DIP / LSB) * 1e9, EXCURSION_TAU * np.log(EXCURSION / LSB) * 1e9
-    assert figures["transistor_rise_settle_ns"] == pytest.approx(rise, rel=2e-3)
-    assert figures["transistor_fall_settle_ns"] == pytest.approx(fall, rel=2e-3)
-    assert figures["model_rise_settle_ns"] == pytest.approx(0, abs=0.02)
-    assert figures["model_fall_settle_ns"] == pytest.approx(0, abs=0.02)
-    assert figures["rise_settle_difference_ns"] == pytest.approx(rise, rel=2e-3)
-    assert figures["fall_settle_difference_ns"] == pytest.approx(fall, rel=2e-3)
 
-    # the model runs with both time constants
+    # the fake transistors' carries against the fake model's clean steps
+    settle = {}
+    for word, direction in (("on", "rise"), ("off", "fall")):
+        charge, delay, tau = GLITCH[word]
+        settle[direction] = (delay + tau * np.log(charge / (tau * LSB))) * 1e9
+    for word in ("rise", "fall"):
+        assert figures[f"transistor_{word}_settle_ns"] == pytest.approx(settle[word], rel=2e-3)
+        assert figures[f"model_{word}_settle_ns"] == pytest.approx(0, abs=0.02)
+        assert figures[f"{word}_settle_difference_ns"] == pytest.approx(settle[word], rel=2e-3)
+        assert figures[f"{word}_settle_difference_pct"] == pytest.approx(100, rel=2e-3)
+
+    # the model runs with both time constants and the glitches of the transistors' carries
     card = next(line for line in bench.written["model_carry"].splitlines() if line.startswith(".model"))
-    parameters = dict(word.split("=") for word in card.split()[3:])
-    assert float(parameters["rise_time_constant"]) == pytest.approx(RISE_TAU, rel=0.01)
-    assert float(parameters["fall_time_constant"]) == pytest.approx(FALL_TAU, rel=0.01)
+    parameters = {key: float(value) for key, value in (word.split("=") for word in card.split()[3:])}
+    assert parameters["rise_time_constant"] == pytest.approx(RISE_TAU, rel=0.01)
+    assert parameters["fall_time_constant"] == pytest.approx(FALL_TAU, rel=0.01)
+    for word, (charge, delay, tau) in GLITCH.items():
+        assert parameters[f"switch_{word}_charge"] == pytest.approx(charge, rel=0.01)
+        assert parameters[f"switch_{word}_time_constant"] == pytest.approx(tau, rel=1e-3)
+    edge, threshold = parameters["switch_edge_time_constant"], parameters["switch_threshold"]
+    assert edge * np.log(1 / (1 - threshold)) == pytest.approx(GLITCH["on"][1], rel=0.01)
+    assert edge * np.log(1 / threshold) == pytest.approx(GLITCH["off"][1], rel=0.01)
+    assert card in bench.written["model"] and card in bench.written["model_step"]
+
+
+def test_bench_prints_the_large_steps(bench, capsys):
+    """Each direction's settle time of the fake transistors' and model's steps, and their largest difference."""
+    assert bench.main([]) == 0
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M)}
+    sweep = np.arange(1024) * LSB * (1 + 1e-4 * np.sin(np.arange(1024)))
+    lsb = (sweep[-1] - sweep[0]) / 1023
+
+    # the rise settles onto its value 1 ns before the fall's edge, still short of full scale, the fall onto 0
+    short = FULLSCALE * np.exp(-(FALL_EDGE - RISE_EDGE - 1e-9) / RISE_TAU)
+    rise = RISE_TAU * np.log(FULLSCALE / (lsb + short))
+    fall = FALL_TAU * np.log(FULLSCALE * (1 - np.exp(-(FALL_EDGE - RISE_EDGE) / RISE_TAU)) / lsb)
+    assert figures["transistor_step_rise_settle_ns"] == pytest.approx(rise * 1e9, rel=1e-3)
+    assert figures["transistor_step_fall_settle_ns"] == pytest.approx(fall * 1e9, rel=1e-3)
+    assert figures["model_step_rise_settle_ns"] == pytest.approx(np.log(FULLSCALE / lsb), rel=1e-3)
+
+    # the largest difference: where the fake transistors' 6 ns rise lags the model's 1 ns by most
+    time = np.linspace(0, 60e-9, 600001)
+    gap = FULLSCALE * np.abs(np.exp(-time / RISE_TAU) - np.exp(-time / 1e-9)).max()
+    assert figures["step_rise_difference_pct"] == pytest.approx(100 * gap / sweep[-1], rel=1e-3)
 
 
 def test_bench_transients_read_the_drain_current_with_gear(bench):
     bench.main([])
-    for name in ("step", "carry", "model_carry"):
+    for name in ("step", "carry", "model_carry", "model_step"):
         text = bench.written[name]
         assert "wrdata" in text and f"wrdata {name}.dat i(v.xload.vdrain) " in text, name
         assert "method=gear" in text and "bypass" not in text, name
@@ -629,6 +976,7 @@ def test_bench_static_leaves_transients_out(bench, capsys):
     assert list(bench.written) == ["blocks", "model"]
     assert "settle" not in out and "time_constant" not in out
     assert "rise_time_constant=5.0000e-09" in bench.written["model"]
+    assert "switch_" not in bench.written["model"]
 
 
 @pytest.mark.parametrize("seed, transients", [("", True), ("1", True), ("2", False), ("4", False)])
@@ -636,7 +984,7 @@ def test_bench_runs_transients_on_the_first_seed(bench, capsys, monkeypatch, see
     monkeypatch.setenv("SIGNOFF_SEED", seed)
     assert bench.main([]) == 0
     out = capsys.readouterr().out
-    steps = ["step", "carry", "model_carry"]
+    steps = ["step", "carry", "model_carry", "model_step"]
     assert all((name in bench.written) == transients for name in steps)
     assert "transistor" in bench.written and "dnl_agreement_lsb = " in out
     assert ("rise_time_constant_ns = " in out) == transients

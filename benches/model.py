@@ -20,7 +20,7 @@ ANALOG_PINS = (Path(__file__).with_name("analog_pins.spice")).read_text()
 CONDUCTANCE_STEP = 0.4
 
 # With every out switch idle, out is raised in these steps up to past code 1023's voltage for their leakage.
-LEAKAGE_STEP = 0.05
+LEAKAGE_STEP = 0.1
 LEAKAGE_RISE = 0.7
 
 # The block runs leave out device bypass and raise the iteration limit itl1 to 500, because each of their

@@ -1,4 +1,4 @@
-// rakmono: output current against code, with parameters from block runs at one corner and seed
+// rakmono: output current against code, with parameters from block and transient runs at one corner and seed
 
 `include "disciplines.vams"
 
@@ -60,6 +60,7 @@ module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code
     // each idle out switch leaks from its own source into out, less as out rises
     parameter real idle_leakage_current = 0;  // A, at 0 V on out
     parameter real idle_leakage_conductance = 0;  // S
+
     // first-order settling toward the target, by the direction of the step
     parameter real rise_time_constant = 5e-9 from (0:inf);  // s, target above the output
     parameter real fall_time_constant = 5e-9 from (0:inf);  // s, target at or below the output
@@ -75,8 +76,11 @@ module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code
     parameter real switch_off_time_constant = 1e-9 from [0:inf);  // s
 
     real threshold, total, below, steered, share, divided, target, tau, leak, leakage;
-    real spreading, charge, glitch;
-    integer segment, switched;
+    real width, switched, spreading, charge, glitch;
+    integer segment;
+
+    // a switch's state from its gate, 0 to 1 across the width about the threshold
+    `define on(gate) (0.5 + 0.5 * tanh(((gate) - switch_threshold) / width))
 
     analog begin
         // no register here: out follows the code pins
@@ -182,13 +186,13 @@ module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code
         I(gate_13) <+ switch_edge_time_constant * ddt(V(gate_13)) - ((segment > 13) - V(gate_13));
         I(gate_14) <+ switch_edge_time_constant * ddt(V(gate_14)) - ((segment > 14) - V(gate_14));
 
-        // out switches that have changed state
-        switched = (V(gate_0) > switch_threshold) + (V(gate_1) > switch_threshold) + (V(gate_2) > switch_threshold)
-                 + (V(gate_3) > switch_threshold) + (V(gate_4) > switch_threshold) + (V(gate_5) > switch_threshold)
-                 + (V(gate_6) > switch_threshold) + (V(gate_7) > switch_threshold) + (V(gate_8) > switch_threshold)
-                 + (V(gate_9) > switch_threshold) + (V(gate_10) > switch_threshold)
-                 + (V(gate_11) > switch_threshold) + (V(gate_12) > switch_threshold)
-                 + (V(gate_13) > switch_threshold) + (V(gate_14) > switch_threshold);
+        // Out switches that are on, by their gates. Each turns on within a few per cent of the threshold's
+        // distance to either rail rather than at once, because fifteen switches that stepped together at
+        // 0 to 1023 stalled ngspice at their threshold ("timestep too small").
+        width = 0.01 * min(switch_threshold, 1 - switch_threshold);
+        switched = `on(V(gate_0)) + `on(V(gate_1)) + `on(V(gate_2)) + `on(V(gate_3)) + `on(V(gate_4))
+                 + `on(V(gate_5)) + `on(V(gate_6)) + `on(V(gate_7)) + `on(V(gate_8)) + `on(V(gate_9))
+                 + `on(V(gate_10)) + `on(V(gate_11)) + `on(V(gate_12)) + `on(V(gate_13)) + `on(V(gate_14));
 
         // their charge, with spread counting the switches whose charge has reached out:
         //     time_constant * ddt(V(spread)) = switched - V(spread),  glitch = charge * ddt(V(spread))

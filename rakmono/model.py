@@ -119,9 +119,10 @@ def parameters(blocks, conductance, leakage):
     conductance: the fullscale state's output voltage source, output current and output voltage, two rows.
     leakage: the idle state with out raised step by step, as idle_leakage reads it.
 
-    Each idle out switch leaks from its own source into out, by an amount that falls as out rises (0.53 uA
-    for all 16 at ff_hot without mismatch, falling by 13 nS each, in this bench's block runs). The model adds that leakage at its own V(out), so it is taken out of every
-    state at the state's V(out) first. Every current at out is then still taken against a state with the
+    Each idle out switch leaks from its own source into out, by an amount that falls as out rises (in this
+    bench's block runs at ff_hot without mismatch, 0.53 uA for all 16 with out at 0.22 V, and 13 nS each).
+    The model adds that leakage at its own V(out), so it is taken out of every state at the state's V(out)
+    first. Every current at out is then still taken against a state with the
     same switches off, so that what remains of the off switches' leakage cancels as it does between the
     transistor sweep's codes.
     """

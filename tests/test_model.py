@@ -770,7 +770,7 @@ def test_compiled_model_glitch_follows_its_equation(tmp_path):
         final = np.interp(edges[index + 1] - 1e-9 if index + 1 < len(edges) else stop, time, current)
 
         # nothing until the delay, then the count's charge in the step's direction
-        assert np.interp(edge + delay - 0.3e-9, time, current) == pytest.approx(final, abs=0.01 * LSB), edge
+        assert np.interp(edge + delay - 0.5e-9, time, current) == pytest.approx(final, abs=0.01 * LSB), edge
         for late in (0.3e-9, 1e-9, 3e-9, 6e-9):
             error = np.interp(edge + delay + late, time, current) - final
             assert error == pytest.approx(count * charge / tau * np.exp(-late / tau), rel=0.02), \

@@ -285,7 +285,7 @@ def main(argv=None):
             print(f"parameter switch_{word}_charge = {glitch['charge']:.6e}")
             print(f"parameter switch_{word}_time_constant = {glitch['time_constant']:.6e}")
             print(f"switch {word} delay from the carry run: {glitch['delay'] * 1e9:.3f} ns")
-    print("from the Verilog-A model, with parameters from this run's block runs:")
+    print("from the Verilog-A model, with parameters from this run's block runs, step and carries:")
     if transients:
         figure("rise_time_constant_ns", rise * 1e9)
         figure("fall_time_constant_ns", fall * 1e9)

@@ -844,6 +844,7 @@ def test_bench_prints_both_time_constants_and_carries(bench, capsys):
 
     assert figures["rise_time_constant_ns"] == pytest.approx(RISE_TAU * 1e9, rel=0.01)
     assert figures["fall_time_constant_ns"] == pytest.approx(FALL_TAU * 1e9, rel=0.01)
+    assert figures["dnl_agreement_lsb"] == 0 and figures["dnl_difference_lsb"] == 0
 
     # the fake transistors' carries against the fake model's clean steps
     settle = {}
@@ -868,6 +869,27 @@ def test_bench_prints_both_time_constants_and_carries(bench, capsys):
     assert edge * np.log(1 / (1 - threshold)) == pytest.approx(GLITCH["on"][1], rel=0.01)
     assert edge * np.log(1 / threshold) == pytest.approx(GLITCH["off"][1], rel=0.01)
     assert card in bench.written["model"] and card in bench.written["model_step"]
+
+
+def test_bench_prints_no_per_cent_for_a_clean_carry(bench, capsys, monkeypatch):
+    """Where the transistors' carry settles at once its difference has no per cent, and the model gets no
+    glitch for it."""
+    simulate = bench.simulate
+
+    def clean(folder, name, text):
+        simulate(folder, name, text)
+        if name == "carry":
+            time = np.linspace(0, bench.CARRY_STOP, 42001)
+            current = np.where(carry_line(time) > 0.9, AT_511 + LSB, AT_511)
+            write_carry(folder / "carry.dat", time, current, carry_line(time))
+
+    monkeypatch.setattr(bench, "simulate", clean)
+    assert bench.main([]) == 0
+    out = capsys.readouterr().out
+    assert "note: the transistors' rise settles at once, so its difference has no per cent" in out
+    assert "rise_settle_difference_pct" not in out and "fall_settle_difference_pct" not in out
+    assert "rise_settle_difference_ns = 0\n" in out
+    assert "switch_on_charge=0.000000e+00" in bench.written["model_carry"]
 
 
 def test_bench_prints_the_large_steps(bench, capsys):

@@ -195,8 +195,8 @@ module rakmono(vdd, vss, out, dump, code_9, code_8, code_7, code_6, code_5, code
                  + `on(V(gate_10)) + `on(V(gate_11)) + `on(V(gate_12)) + `on(V(gate_13)) + `on(V(gate_14));
 
         // their charge, with spread counting the switches whose charge has reached out:
-        //     time_constant * ddt(V(spread)) = switched - V(spread),  glitch = charge * ddt(V(spread))
-        // the glitch is written without ddt, which OpenVAF would solve as an extra implicit equation
+        //     time_constant * ddt(V(spread)) = switched - V(spread)
+        //     glitch = charge * ddt(V(spread)) = charge * (switched - V(spread)) / time_constant
         if (switched > V(spread)) begin
             spreading = switch_on_time_constant;
             charge = switch_on_charge;

@@ -55,11 +55,11 @@ C {devices/lab_pin.sym} 420 -750 0 1 {name=l6 sig_type=std_logic lab=gout[15:0]}
 C {devices/lab_pin.sym} 420 -720 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -690 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {out switch, 24 low-Vt cells of W 2 L 0.5 (about 230 fF):
-pull-up W 1 L 0.15 opens it in 1 ns at tt, 1.5 ns at ss_cold;
+pull-up W 1 L 0.15, behind the interlock, opens it in 1 ns at tt;
 pull-down W 2 L 0.15 closes it about as fast} 480 -840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -880 0 0 {name=MPLOWOUT[15:0]
 W=0.42
-L=2
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -93,10 +93,12 @@ C {devices/lab_pin.sym} 880 -720 0 0 {name=l13 sig_type=std_logic lab=ndiv[15:0]
 C {devices/lab_pin.sym} 920 -750 0 1 {name=l14 sig_type=std_logic lab=glo[15:0]}
 C {devices/lab_pin.sym} 920 -720 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -690 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {lower switch (about 45 fF), from ndiv: weak pull-up W 0.42 L 4
-opens it about 10 ns after the source moves to the divider, once
-the idle cascode has charged from n; the fast pull-down closes
-it with the out or dump switch, so n never floats} 980 -840 0 0 0.25 0.25 {}
+T {lower switch (about 45 fF), from ndiv: weak pull-up W 0.42 L 3
+opens it 5 to 10 ns after the source moves to the divider, once
+the idle cascode has mostly charged from n. L 4 held 512 to 511
+at 25.9 ns in range 1 at ff_hot, L 2 left 0 to 1023 a 260 ns
+tail at ss_cold. The fast pull-down closes it with the out or
+dump switch, so n never floats} 980 -840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -880 0 0 {name=MPDIV[15:0]
 W=0.42
 L=0.5
@@ -134,7 +136,8 @@ C {devices/lab_pin.sym} 1420 -750 0 1 {name=l22 sig_type=std_logic lab=gdiv[15:0
 C {devices/lab_pin.sym} 1420 -720 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 -690 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {divider switch: pull-down W 1 L 0.15 fast, pull-up W 0.42 L 0.5
-slow, so the new path is on before the old one opens} 1480 -840 0 0 0.25 0.25 {}
+slow; a W 1 pull-up behind the interlock held 511 to 512 twice as
+long, with both sources on the divider} 1480 -840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -880 0 0 {name=MPDUMP[15:0]
 W=1
 L=0.15
@@ -171,7 +174,7 @@ C {devices/lab_pin.sym} 1880 -720 0 0 {name=l29 sig_type=std_logic lab=sel_dump[
 C {devices/lab_pin.sym} 1920 -750 0 1 {name=l30 sig_type=std_logic lab=gdump[15:0]}
 C {devices/lab_pin.sym} 1920 -720 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 -690 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {dump switch, as the out switch} 1980 -840 0 0 0.25 0.25 {}
+T {dump switch (W 2 L 1, about 460 fF), as the out switch} 1980 -840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -380 0 0 {name=MPNDIV[15:0]
 W=1
 L=0.15
@@ -246,8 +249,10 @@ C {devices/lab_pin.sym} 880 -220 0 0 {name=l45 sig_type=std_logic lab=bit_p[5:0]
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l46 sig_type=std_logic lab=gp[5:0]}
 C {devices/lab_pin.sym} 920 -220 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -190 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {steering pair, out side: sized as the divider switch's,
-so a branch's new side is on before the old one opens} 980 -340 0 0 0.25 0.25 {}
+T {steering pair, out side: pull-up W 1 L 0.15 behind the pair
+interlock. The earlier W 0.42 L 0.5 turned the out side off so
+late that a branch falling to dump pushed its charge into out:
+32 to 31 read -1.28 LSB of margin in range 1 at ss_cold} 980 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -380 0 0 {name=MPGN[5:0]
 W=1
 L=0.15

@@ -21,7 +21,7 @@ CONDUCTANCE_STEP = 0.4
 
 # With every out switch idle, out is raised in these steps up to past code 1023's voltage for their leakage.
 LEAKAGE_STEP = 0.1
-LEAKAGE_RISE = 0.7
+LEAKAGE_RISE = 1.0
 
 # The block runs leave out device bypass and raise the iteration limit itl1 to 500, because each of their
 # points jumps to an unrelated state. With bypass, 134 of the 600 range 0 runs of the many-seed study landed

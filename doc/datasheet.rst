@@ -103,19 +103,23 @@ grouped 32, 16, 8, 4, 2, 1 and a terminating 1 that always dumps, and code[5:0] 
 dump through a low-Vt pair. Going from (k, 63) to (k+1, 0), 63 units of source k leave the output while
 source k arrives whole, so the step is one unit of source k.
 
-Each source's drain, n, has three paths, and each passes the same devices below its cascode level: a regular
+Each source's drain, n, has two paths, and both pass the same devices below the cascode level: a regular
 pfet switch (W 24 um, L 0.15 um) and then 64 copies of the divider unit cell on vbc. On the divider path the
-64 cells are the divider itself. On the out and dump paths they are the path's own cascode, and above it sits
-a low-Vt switch (24 cells of W 2 um, L 0.5 um) to out or to dump, in an n-well tied to its own source. So n
-sits at the same voltage whichever path is on, within 0.004 LSB of carry shift (carry_dnl, below), and the
-main device's output conductance cannot move a carry. No cascode is ever cut off. When a path goes idle, its
-low-Vt switch opens first, the cascode charges to n through the lower switch and sits in triode with its
-channel formed, and about 10 ns later at tt (later at ss_cold) the lower switch opens too, so that the idle
-cascode's channel, about 4.8 pF by hand, no longer loads n (gate waveforms from a scratch deck that steps the
-drivers' inputs, `signoff sim`, 2026-12-21). A keeper (W 0.42 um, L 10 um) holds the idle cascode at n against leakage. When a path
-turns on, both switches close within a nanosecond, and the cascode gives up part of its channel charge.
-Every segment change swaps one idle cascode for another, so the charge that vbc sees
-nearly cancels.
+64 cells are the divider itself. The other path has a cascode of its own, and above it, on its drain a, sit
+two low-Vt switches side by side: one to out (24 cells of W 2 um, L 0.5 um) and one to dump (24 cells of
+W 2 um, L 1 um), each in an n-well tied to a. So n sits at the same voltage whichever path is on, within a
+few hundredths of an LSB of carry shift (carry_dnl, below), and the main device's output conductance cannot
+move a carry. Moving a source between out and dump changes only which switch conducts, so a moves by about
+0.1 V and the cascode stays in saturation. That is what keeps a large step clean: from 0 to 1023, fourteen
+sources move from dump to out and only two (the one that leaves the divider and the one that enters it)
+change state, as at a single carry.
+
+The cascode of a source that is on the divider is idle. When a source moves to the divider, its out or dump
+switch opens, the cascode charges a to n through the lower switch and sits in triode with its channel formed,
+and 5 to 10 ns later the lower switch opens too, so that the idle cascode's channel, about 4.8 pF by hand,
+no longer loads n. A keeper (W 0.42 um, L 10 um) holds the idle cascode at n against leakage and makes up
+what the lower switch left, a few tens of mV, over microseconds. Every carry idles one cascode and wakes
+another, so the charge that vbc sees nearly cancels.
 
 The reference is 8 fingers of the same finger in two groups of 4, both centred in the core. Group A is always
 in the mirror. Group B's drain, refb, has its own replica path, whose switch closes only in range 1, so the
@@ -133,10 +137,15 @@ range 1. Its three cells stay the same in both ranges, so vbc sits 5 to 18 mV ap
 corners and the cascodes' sources sit lower in range 1, which the main devices take as headroom (operating
 points at code 512 on the schematic leaves, from a scratch deck in `signoff sim`, 2026-12-21). vbc carries 200 pF of pfet gate to vdd.
 
-Each switch gate has its own inverter. The divider switches and the steering pairs turn on fast and off slowly,
-so a new path is on before the old one opens and n never floats. The low-Vt switches' inverters pull up with
-W 1 um, L 0.15 um, so they open within a nanosecond, and the lower switches' pull up with W 0.42 um, L 4 um,
-which opens them after the idle cascode has charged.
+Each switch gate has its own inverter, and each inverter's pull-up passes two PMOS in parallel whose gates are
+the gates of the source's other two switches. A switch therefore turns off only once the path that takes over
+is on, so n never floats, and an out switch never turns off while it still holds its channel charge over out.
+Without that interlock, 1023 to 0 first rose to 1.49 times full scale in range 1, because the out switches
+started to turn off a tenth of a nanosecond before the dump switches turned on. The steering pairs have the
+same interlock between their two sides. The low-Vt switches and the steering pairs pull up with W 1 um,
+L 0.15 um and open within a nanosecond once released. The divider switches pull up with W 0.42 um,
+L 0.5 um, and the lower switches with W 0.42 um, L 3 um, which opens them after the idle cascode has mostly
+charged.
 
 The logic decodes the code first and then registers all 54 lines and the range, so no decoder glitch reaches
 a switch and the range changes at a clock edge. The steering pairs take both polarities from one flip-flop's Q

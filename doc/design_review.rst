@@ -215,8 +215,10 @@ The fix column gives what was built, which departs from the plan for R23 (see th
        85 mV, which recovers over microseconds.
      - Serious
      - The dump switch moves above its cascode too, so a segment change swaps one idle cascode for another.
-       What is left (1 to 2.5 mV a carry, 20 to 26 mV for 0 to 1023) is printed and stated.
-     - settle (vbc_rise_mv, vbc_fall_mv, vbc_step_up_mv), carry_margin and ramp rows at ss_cold
+       What was left (1 to 2.5 mV a carry, 20 to 26 mV for 0 to 1023) was printed and stated, and the
+       fourth review's repair (R31) now puts out and dump on one cascode, which took the large step's part
+       to about 2 mV.
+     - settle (vbc_rise_mv, vbc_fall_mv, vbc_large_up_mv), carry_margin and ramp rows at ss_cold
    * - R25
      - Range 1 with sampled sweeps and transient range changes, and a loop bench at every corner and seed,
        would take CI past 150 CPU-minutes.
@@ -232,8 +234,8 @@ The fix column gives what was built, which departs from the plan for R23 (see th
        source near n, and leak that source into out.
      - Serious
      - Each out and dump switch's well is tied to its own source, the cascode's drain.
-     - No row. The slip, planted as tests/faults/out_switch_well_on_out.patch, is a listed miss: it bends
-       INL by up to 1.2 LSB and puts 3 to 10 uA on code 0, and no row holds either
+     - zero_scale and zero_scale_range1 (R32), and the slip planted as tests/faults/out_switch_well_on_out.patch,
+       which zero_scale catches
    * - R27
      - The settle bench read the current into out, which includes the 2 pF's current.
      - Minor
@@ -260,3 +262,86 @@ The fix column gives what was built, which departs from the plan for R23 (see th
        about a nanosecond.
      - fall_settle and fall_settle_range1 at every corner, and both at the crossings (``make crossings``),
        where range 1 misses at ff with 1.62 V and 125 C (27.6 ns) and stays listed in signoff/pending
+
+Fourth review: the repaired matrix, then the plan for the detector loop
+-----------------------------------------------------------------------
+
+With range 1 built, one reviewer probed large steps on the extracted core through the register, and another
+read the plan for the detector loop by hand. R31 to R35 concern the switch matrix and its benches and are
+built. R36 to R40 concern the detector loop, which is not built yet, so the last column names the test that
+will cover each once it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - 0 to 1023 at ss_cold came down onto its value from above over microseconds, 1.2 LSB high after 1 us,
+       because fifteen idle dump cascodes were left short of n and held vbc low.
+     - Serious
+     - Out and dump share one cascode a source, so a large step idles only the two cascodes that a carry
+       idles (design failures). The settle bench steps 0 to 1023 and 1023 to 0 and prints each one's
+       distance from its final value 1 us after the edge.
+     - large_step and large_step_range1 (within 1 LSB in 250 ns, every corner), ramp_lands at ss_cold,
+       fall_settle and carry_margin in both ranges
+   * - R32
+     - An out switch's well on out leaked every idle source into out and no row saw it.
+     - Serious
+     - The linearity bench prints zero_scale_lsb, the code-0 current over the LSB.
+     - zero_scale and zero_scale_range1 (at most 1 LSB, every corner), and the planted fault, which
+       zero_scale catches
+   * - R33
+     - The model folded the idle out switches' leakage into the branch currents, so its agreement margin
+       at ff_hot fell to 0.033 LSB.
+     - Serious
+     - The block runs also sweep out in the idle state, and the model gets a leakage current and
+       conductance per idle out switch.
+     - model_agreement at ff_hot
+   * - R34
+     - The divider's own major carry was held by no transient row.
+     - Serious
+     - The settle bench steps 31 to 32 and back, held by fall_settle and carry_margin. Its first runs read
+       a margin of 0.085 LSB at ss_cold, and the steering pairs' drivers were changed (design failures).
+     - fall_settle, carry_margin and their range 1 rows
+   * - R35
+     - 0 to 1023 overshot to 6.9 times full scale within a nanosecond.
+     - Serious
+     - The shared cascode (R31) leaves a moving by about 0.1 V between out and dump, and interlocked
+       drivers turn a switch off only once the path taking over is on. The settle bench prints every
+       step's overshoot above the larger of its old and new currents, its charge and the output's peak.
+     - output_peak and output_peak_range1 (under 1.5 times full scale on every step), and the stretch
+       rows step_overshoot and step_charge (goals 10 % of full scale and 0.3 pC)
+   * - R36
+     - With one clock edge a slot the loop would judge each decision on the code from two decisions back.
+     - Serious
+     - Planned: a sample edge captures the comparator, and the next edge loads the loop's code and the
+       decoded register together.
+     - Not built: the logic bench's sample and update edges, and the whole-loop row
+   * - R37
+     - A continuous comparison node would carry the last slot's sign into the next.
+     - Serious
+     - Planned: an equalized node, a fixed integration window and a regenerative latch.
+     - Not built: the trip-point move after a slot at +100 % and -100 %, in the short comparator deck
+   * - R38
+     - The plan's 100 uA loop-on budget could not be met.
+     - Serious
+     - Planned: 1 mA at tt for amplifiers, latch and bias, plus the target's own copies, and under 1 uA
+       with the loop off.
+     - Not built: the loop-on supply current printed at tt, the trip-point and phase-margin rows
+   * - R39
+     - The loop on transistors would take CI past 150 CPU-minutes.
+     - Serious
+     - Budget 180 CPU-minutes and 30 minutes on 8 cores. The loop's fault aims at the short comparator
+       deck, and one loop deck is measured at tt before the rest is built.
+     - The CI log's CPU total (the loop is not built yet)
+   * - R40
+     - A range or plm change while the loop runs would step the output by 6 dB or take hundreds of
+       decisions.
+     - Serious
+     - Planned: a range change shifts the code by one bit at that edge, and a plm change reruns the search.
+     - Not built: the logic bench

@@ -297,3 +297,23 @@ The first range 1 runs of the new settle bench read 0 to 1023 as settling in 2.2
 LSB left after 1 us. The reset clears the register to range 0, so range 1 arrived with the first clock edge,
 1 us before the step, while vbp was still following it (about 4 us, the range-change rows). The bench now
 holds code 0 for 8 us in range 1 before the first step, and 0 to 1023 settles in 22 to 25 ns there.
+
+The shared cascode's dump switch leaked a carry away at ff_hot
+--------------------------------------------------------------
+
+With out and dump on one cascode, the dump switch of a source at out sits off between a (out plus 0.1 V) and
+dump, and its leakage leaves the out current. On the divider the same source's idle cascode holds a at n,
+and both switches' leakage then comes from n through the keeper. At L 0.5 um the difference moved the carry
+at 960 by 0.079 LSB in range 0 and 0.22 LSB in range 1 at ff_hot (linearity bench without mismatch,
+`signoff sim`, 2026-12-21), against the 0.1 LSB carry row. The dump switch is now W 2 um, L 1 um in 24 cells,
+which gave 0.021 and 0.024 LSB there. Its larger drop costs nothing, because dump sits at vss.
+
+The lower switch's opening is a trade between the fall and the tail
+-------------------------------------------------------------------
+
+The lower switch opens a few nanoseconds after its source moves to the divider, once a has mostly charged
+from n. Whatever charge is still missing then comes through the keeper over microseconds and leaves a small
+tail. With the earlier pull-up of W 0.42 um, L 4 um, the lower switch drew charge from n for 10 ns at ff_hot,
+and 512 to 511 in range 1 took 25.9 ns there. L 2 um brought that to 18.6 ns but left 0 to 1023 at ss_cold a
+tail that took 260 ns to come within 1 LSB. L 3 um gives 22.4 ns and 109 ns (settle bench, `signoff sim`,
+2026-12-21).

@@ -107,7 +107,7 @@ Each source's drain, n, has two paths, and both pass the same devices below the 
 pfet switch (W 24 um, L 0.15 um) and then 64 copies of the divider unit cell on vbc. On the divider path the
 64 cells are the divider itself. The other path has a cascode of its own, and above it, on its drain a, sit
 two low-Vt switches side by side: one to out (24 cells of W 2 um, L 0.5 um) and one to dump (24 cells of
-W 2 um, L 1 um), each in an n-well tied to a. So n sits at the same voltage whichever path is on, within a
+W 2 um, L 0.75 um), each in an n-well tied to a. So n sits at the same voltage whichever path is on, within a
 few hundredths of an LSB of carry shift (carry_dnl, below), and the main device's output conductance cannot
 move a carry. Moving a source between out and dump changes only which switch conducts, so a moves by about
 0.1 V and the cascode stays in saturation. That is what keeps a large step clean: from 0 to 1023, fourteen

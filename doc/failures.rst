@@ -301,12 +301,17 @@ holds code 0 for 8 us in range 1 before the first step, and 0 to 1023 settles in
 The shared cascode's dump switch leaked a carry away at ff_hot
 --------------------------------------------------------------
 
-With out and dump on one cascode, the dump switch of a source at out sits off between a (out plus 0.1 V) and
-dump, and its leakage leaves the out current. On the divider the same source's idle cascode holds a at n,
-and both switches' leakage then comes from n through the keeper. At L 0.5 um the difference moved the carry
-at 960 by 0.079 LSB in range 0 and 0.22 LSB in range 1 at ff_hot (linearity bench without mismatch,
-`signoff sim`, 2026-12-21), against the 0.1 LSB carry row. The dump switch is now W 2 um, L 1 um in 24 cells,
-which gave 0.021 and 0.024 LSB there. Its larger drop costs nothing, because dump sits at vss.
+With out and dump on one cascode, the cascode of the source on the divider is idle, with a at n. Its dump
+switch then has only about 0.4 V between gate (vdd) and source (a) at ff_hot, and its leakage comes from n
+through the keeper, so the divider's source loses it, while a source at out loses nothing there. At L 0.5 um
+this moved the carry at 960 by 0.079 LSB in range 0 and 0.22 LSB in range 1 at ff_hot (linearity bench
+without mismatch, `signoff sim`, 2026-12-21), against the 0.1 LSB carry row. A longer dump switch leaks less
+but drops more, so a sits higher while the source dumps and falls further into out when it moves to out. At
+L 1 um the carry read 0.024 LSB, but 31 to 1023 peaked at 1.59 times full scale in range 1 at tt, against the
+1.5 row. W 4 um, L 1 um kept the drop but doubled a's capacitance, and 511 to 512 took 28 ns in range 1 at
+ss_cold. The dump switch is now W 2 um, L 0.75 um, which gave 0.044 LSB at the carry and a peak of 1.48 times
+full scale at ss_cold in range 1. A weaker pull-down on the out switches' gates, to slow their turn-on, did
+not lower the peak (1.57 at L 1 um).
 
 The lower switch's opening is a trade between the fall and the tail
 -------------------------------------------------------------------

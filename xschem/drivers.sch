@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1880 -720 0 0 {name=l29 sig_type=std_logic lab=sel_dump[
 C {devices/lab_pin.sym} 1920 -750 0 1 {name=l30 sig_type=std_logic lab=gdump[15:0]}
 C {devices/lab_pin.sym} 1920 -720 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1920 -690 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {dump switch (W 2 L 1, about 460 fF), as the out switch} 1980 -840 0 0 0.25 0.25 {}
+T {dump switch (W 2 L 0.75, about 350 fF), as the out switch} 1980 -840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -380 0 0 {name=MPNDIV[15:0]
 W=1
 L=0.15

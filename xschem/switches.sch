@@ -124,7 +124,7 @@ T {keepers W 0.42 L 10, about 0.6 MOhm: hold an idle
 cascode at n against leakage, 3 us with its channel} -100 -700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -520 0 0 {name=MSX[15:0]
 W=2
-L=1
+L=0.75
 nf=1
 mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -143,11 +143,13 @@ C {devices/lab_pin.sym} 1120 -490 0 1 {name=l36 sig_type=std_logic lab=dump}
 T {dump switch beside the out switch, on the same a and cascode:
 moving a source between out and dump swings a by about 0.1 V and
 idles no cascode, so a large step leaves n and vbc alone.
-Low-Vt W 2 L 1 m 24, well on a. In the out state it sits off
-from a to dump, and its leakage leaves the out current. At L 0.5
-that leakage, against its leakage from n when idle, moved the
-carry at 960 by 0.22 LSB in range 1 at ff_hot; L 1 gives 0.024.
-Its drop costs nothing, since dump is at vss} 1160 -820 0 0 0.25 0.25 {}
+Low-Vt W 2 L 0.75 m 24, well on a. Idle, with a at n, it leaks
+from n through the keeper, which the divider's source loses: at
+L 0.5 that moved the carry at 960 by 0.22 LSB in range 1 at ff_hot.
+A longer switch drops more, and a sits higher at dump, then falls
+further into out when the source moves to out: at L 1 the carry
+read 0.024 LSB but 31 to 1023 peaked at 1.59 times full scale in
+range 1. L 0.75 gives 0.044 LSB and 1.48} 1160 -820 0 0 0.25 0.25 {}
 T {estimated wire loads; a also carries both switches' n-wells (30 fF each)} 300 -360 0 0 0.25 0.25 {}
 C {devices/capa.sym} 300 -280 0 0 {name=C_wire_n[15:0]
 m=1

@@ -19,9 +19,9 @@ ANALOG_PINS = (Path(__file__).with_name("analog_pins.spice")).read_text()
 # out is lowered by this much at code 1023 for the output conductance, which keeps it above 0.3 V
 CONDUCTANCE_STEP = 0.4
 
-# With every out switch idle, out is raised in these steps up to past code 1023's voltage for their leakage.
+# With every out switch idle, out is raised in these steps, to near code 1023's voltage, for their leakage.
 LEAKAGE_STEP = 0.1
-LEAKAGE_RISE = 1.0
+LEAKAGE_RISE = 0.7
 
 # The block runs leave out device bypass and raise the iteration limit itl1 to 500, because each of their
 # points jumps to an unrelated state. With bypass, 134 of the 600 range 0 runs of the many-seed study landed

@@ -54,24 +54,36 @@ Ports
 Normal operation
 ----------------
 
-The code on code[9:0] is decoded and registered on the rising edge of clk. A carry from one segment to the
-next is the slowest single-code step. At tt the output is within 1 LSB of the new current 14.8 ns after the
-edge going up (511 to 512) and 17.3 ns going down (512 to 511), and at worst 19.8 ns and 19.0 ns over the
-corners. In range 1 the carries take 18.2 and 21.7 ns at tt, and at worst 21.9 and 24.4 ns. From 25 ns after
-either carry's edge until the next edge, the output stays on the new code's side of the midpoint between the
-old and new currents by at least 0.39 LSB, so a loop that samples 25 ns or more after its clock edge never
-sees a step backward. Each carry carries a glitch in its own direction. The net charge of
-the output's error over the first 25 ns is 0.13 pC going up and 0.42 pC going down at tt, and at most
-0.51 pC over the corners and ranges, against a goal of 0.3 pC (settle bench of the release run).
+The code on code[9:0] is decoded and registered on the rising edge of clk. A carry is the slowest single-code
+step. At tt the output is within 1 LSB of the new current 10.1 ns after the edge going up (511 to 512) and
+16.3 ns going down (512 to 511), and at worst 14.1 and 18.0 ns over the corners. The divider's own carry
+(31 to 32, where all six branches switch) takes 9.7 ns both ways at tt and at worst 12.2 and 12.7 ns. In range
+1 the carries take at worst 13.9 and 22.5 ns, and the divider's carry 19.0 and 19.7 ns. From 25 ns after any
+of these carries' edges until the next edge, the output stays on the new code's side of the midpoint between
+the old and new currents by at least 0.32 LSB in range 0 and 0.19 LSB in range 1, so a loop that samples 25 ns
+or more after its clock edge never sees a step backward (settle bench of the release run).
 
-A large step settles more slowly. 0 to 1023 comes within 1 LSB in 511 ns at tt and 762 ns at worst, and
-1023 to 511 in 16 ns and 19 ns at worst, each against the value at the end of its hold. vbc falls by up to
-26 mV at 0 to 1023 and recovers over several microseconds. We read this as the idle cascodes that the step
-leaves a few tens of mV short of their source's n recharging through their keepers, because a vbc generator
-at four times the current did not shorten it (settle bench on a scratch copy at tt and ss_cold). In range 1,
-whose LSB is half as large, 0 to 1023 is still more than 1 LSB from its final value when the next edge comes
-1 us later, and the tail of 1023 to 511 is still 0.5 LSB at 1 us at tt, which is why the settle bench holds 511
-for 8 us before the carries. rst_n low clears the register to code 0 at once, with no clock.
+A large step is as quick as a carry going up and is limited by the load going down. 0 to 1023 comes within
+1 LSB of its final value in 13 ns at tt and at worst 90 ns (ss_cold, where a shoulder of about 1 LSB lasts
+until about 100 ns). 1023 to 0 takes 87 ns at tt and at worst 104 ns, because the load diode's 2 pF
+discharges through the diode itself as its current falls. 1 us after the edge the output is within 0.15 LSB
+of the value it holds 3 us later in both directions, and vbc moves by less than 2.3 mV. In range 1 the same
+steps take at worst 21 and 195 ns, and are within 0.14 LSB after 1 us. The datasheet's plot of both steps
+at tt is below.
+
+Each step overshoots for a few nanoseconds in its own direction. Going up, the output peaks at 1.30 times full
+scale at tt and at worst 1.48 (31 to 1023 in range 1 at ss_cold), against a row of 1.5. A step down never
+rises more than 4.3 % of full scale above its old current. The overshoot above the larger of the old and new
+currents is at most 30 % of full scale in range 0 and 48 % in range 1, and its charge over 25 ns at most
+1.56 pC, both on 0 or 31 to 1023 at ss_cold, against goals of 10 % and 0.3 pC that no row holds. A single
+carry up overshoots by 15 to 25 % of full scale for about 2 ns with 0.32 to 0.48 pC. rst_n low clears the
+register to code 0 at once, with no clock.
+
+.. image:: steps_tt.png
+
+Both large steps through the register at tt, in both ranges, from the settle bench of the release run, drawn
+by doc/plots.py. The upper plots give the output over full scale in the first 30 ns, the lower ones the error
+from the final value up to 1.2 us.
 
 The output current is 1.5625 uA a code for a 10 uA reference, so it scales with the current sunk from iref
 (159.84375 times it at code 1023). out must stay between 0.2 and 0.8 V. The current that is not at out flows

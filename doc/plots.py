@@ -1,7 +1,8 @@
-"""Datasheet plots: DNL and INL of a linearity sweep, and both carries of a settle run.
+"""Datasheet plots: DNL and INL of a linearity sweep, both carries and the large steps of a settle run.
 
 Usage: python3 doc/plots.py SWEEP_FILE SAMPLE_SWEEP_FILE SETTLE_FILE LABEL SAMPLE_LABEL
        python3 doc/plots.py range1 TT_SWEEP SS_COLD_SWEEP FF_HOT_SWEEP LABEL
+       python3 doc/plots.py steps RANGE0_SETTLE RANGE1_SETTLE LABEL
 The PNGs in doc/ were written by this script; each names the run it came from.
 """
 
@@ -89,7 +90,45 @@ def range1_plot(sweeps, label):
     figure.savefig(HERE / "linearity_range1.png", dpi=110)
 
 
+def steps_plot(settles, label):
+    figure, axes = plt.subplots(2, 2, figsize=(9, 5.2))
+    for settle_file, name in settles:
+        time, current, clock, _ = read_transient(settle_file, 4)
+        edges = rising_edges(time, clock)
+        held = np.interp(np.append(edges[1:] - 1e-9, time[-1]), time, current)
+        lsb = (held[1] - held[0]) / 1023
+        fullscale = held[1]
+        for column, (index, step) in enumerate(((1, "0 to 1023"), (9, "1023 to 0"))):
+            edge = edges[index]
+            near = (time > edge - 2e-9) & (time < edge + 30e-9)
+            axes[0, column].plot((time[near] - edge) * 1e9, current[near] / fullscale, lw=0.8, label=name)
+            far = (time > edge) & (time < edge + 1.2e-6)
+            axes[1, column].plot((time[far] - edge) * 1e9, (current[far] - held[index]) / lsb, lw=0.8, label=name)
+            axes[0, column].set_title(f"code {step}", fontsize=10)
+    for column in range(2):
+        axes[0, column].axhline(1.5, color="tab:red", lw=0.8, ls="--", label="1.5 x full scale")
+        axes[0, column].set_xlabel("time after clock edge (ns)")
+        axes[1, column].axhspan(-1, 1, color="tab:green", alpha=0.15, label="1 LSB band")
+        axes[1, column].axvline(250, color="tab:red", lw=0.8, ls="--", label="250 ns")
+        axes[1, column].set_ylim(-5, 5)
+        axes[1, column].set_xscale("log")
+        axes[1, column].set_xlim(1, 1200)
+        axes[1, column].set_xlabel("time after clock edge (ns)")
+        for row in range(2):
+            axes[row, column].grid(alpha=0.3)
+    axes[0, 0].set_ylabel("output / full scale")
+    axes[1, 0].set_ylabel("error from final value (LSB)")
+    axes[0, 1].legend(loc="upper right", fontsize=8)
+    axes[1, 1].legend(loc="lower right", fontsize=8)
+    figure.suptitle(f"large steps through the register, {label}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(HERE / "steps_tt.png", dpi=100)
+
+
 if __name__ == "__main__":
+    if sys.argv[1] == "steps":
+        steps_plot(list(zip(sys.argv[2:4], ("range 0", "range 1"))), sys.argv[4])
+        sys.exit(0)
     if sys.argv[1] == "range1":
         files, label = sys.argv[2:5], sys.argv[5]
         range1_plot(list(zip(files, ("tt", "ss_cold", "ff_hot"))), label)

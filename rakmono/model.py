@@ -19,6 +19,7 @@ BALANCE = 1e-3
 
 # least number of the leakage sweep's points that span the codes' output voltages
 LEAKAGE_POINTS = 3
+REACH = 0.8
 
 # Source whose divider state gives the seven branch currents. Every source feeds the same 64 units,
 # and the branch shares moved by less than 2e-6 (1e-4 LSB) from source to source when all 16 were
@@ -93,7 +94,7 @@ def idle_leakage(path, top, total):
     path: the idle state (every out switch off) with out raised step by step: its output voltage source,
     output current, dump current and output voltage, one row a step. The line is fitted from the first
     row to the first at or above top, the output voltage at code 1023, so that it spans every code's
-    output voltage. total is the block runs' median out and dump current, which every row must match.
+    output voltage, or through every row where the sweep stops short of top but past REACH of it. total is the block runs' median out and dump current, which every row must match.
     """
     _, current, dump, voltage = read_columns(path, 4)
     worst = int(np.argmax(np.abs(current + dump - total)))
@@ -102,10 +103,13 @@ def idle_leakage(path, top, total):
                         f" dump, the block runs {total * 1e6:.6g} uA, so its operating point is false")
     if np.any(np.diff(voltage) <= 0):
         raise DataError(f"{path}: output voltage does not rise from row to row")
+    # The line may reach past the sweep's end by up to a fifth of code 1023's voltage. Raising out further in
+    # the idle state lost the operating point near the dump state's a (about 0.75 V at tt and ss_cold), where
+    # the leakage is a few pA and the line's end does not matter.
+    if voltage[-1] < REACH * top:
+        raise DataError(f"{path}: out stops at {voltage[-1]:.3g} V, below {REACH:.0%} of code 1023's {top:.3g} V")
     reached = np.flatnonzero(voltage >= top)
-    if not reached.size:
-        raise DataError(f"{path}: out stops at {voltage[-1]:.3g} V, below code 1023's {top:.3g} V")
-    last = reached[0] + 1
+    last = reached[0] + 1 if reached.size else len(voltage)
     if last < LEAKAGE_POINTS:
         raise DataError(f"{path}: {last} rows up to code 1023's {top:.3g} V, expected at least {LEAKAGE_POINTS}")
     slope, intercept = np.polyfit(voltage[:last], current[:last], 1)

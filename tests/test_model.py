@@ -140,7 +140,7 @@ def test_idle_leakage_known_answer(tmp_path):
 
 
 @pytest.mark.parametrize("voltages, top, message", [
-    (LEAKAGE_VOLTAGES, 1.2, r"out stops at 1 V, below code 1023's 1.2 V"),
+    (LEAKAGE_VOLTAGES, 1.3, r"out stops at 1 V, below 80% of code 1023's 1.3 V"),
     (LEAKAGE_VOLTAGES, 0.33, r"2 rows up to code 1023's 0.33 V, expected at least 3"),
     (LEAKAGE_VOLTAGES[::-1], 0.6, "does not rise"),
 ])
@@ -148,6 +148,14 @@ def test_idle_leakage_needs_the_codes_span(tmp_path, voltages, top, message):
     path = write_leakage(tmp_path / "leakage.dat", voltages)
     with pytest.raises(DataError, match=message):
         model.idle_leakage(path, top, sum(currents(model.block_states()[0], 0.3)))
+
+
+def test_idle_leakage_line_reaches_past_a_short_sweep(tmp_path):
+    path = write_leakage(tmp_path / "leakage.dat")
+    total = sum(currents(model.block_states()[0], 0.3))
+    current, conductance = model.idle_leakage(path, 1.2, total)
+    assert current == pytest.approx(IDLE_LEAKAGE + SOURCE_LEAKAGE.mean(), rel=1e-9)
+    assert conductance == pytest.approx(IDLE_CONDUCTANCE, rel=1e-6)
 
 
 def test_idle_leakage_false_operating_point_fails(tmp_path):

@@ -8,8 +8,10 @@ DAC is monotonic by construction rather than by matching. Sixteen PMOS cascode u
 top four bits. For segment code k, sources below k go to the output, source k feeds a 6-bit binary current
 divider, and the rest go to a dump node. At a carry the divider's share of source k leaves the output while
 source k arrives whole, so the step is one 64th of that source and cannot reverse, whatever the unit sources'
-mismatch. The out and dump switches sit above their cascodes, and no cascode is ever cut off, so the downward
-carry settles as fast as the upward one and never swings back across the midpoint after 25 ns. The range
+mismatch. Out and dump share one cascode a source, with a low-Vt switch to each above it, so no cascode is ever
+cut off, the downward carry settles as fast as the upward one, and a large step only changes which switch
+conducts: 0 to 1023 settles in about 20 ns with no tail. Each switch's driver waits until the path taking
+over is on before it turns its switch off. The range
 input, registered with the code, switches a second group of 4 reference fingers into the mirror, so every unit
 current halves and every step is still positive by construction.
 
@@ -24,8 +26,8 @@ current halves and every step is still positive by construction.
         |    logic     |----------------------->| drivers                      |
         | decoder, then|  bit_p[5:0], bit_n[5:0]| 16 x main source -> n_i ->   |
         | 55-bit reg   |----------------------->|  switch, then divider input, |
-        +--------------+                        |  or switch, cascode and      |
-                                                |  low-Vt switch to out / dump |
+        +--------------+                        |  or switch, cascode and two  |
+                                                |  low-Vt switches, out / dump |
                                                 | divider: 64 units, 7 branch  |
                                                 |  steering pairs              |
                                                 +----------+-----------+-------+
@@ -49,13 +51,13 @@ and C) and ff_hot (1.98 V, 125 C, low R and C). The datasheet has every figure b
 | Every step positive (monotonic) | at least 0.01 LSB | 0.655 LSB | ss_cold, sample 5 | linearity | met, extracted core |
 | Largest \|DNL\|, over mismatch | at most 0.8 LSB | 0.345 LSB | ss_cold, sample 5 | linearity | met, extracted core |
 | Largest \|DNL\|, stretch | at most 0.5 LSB | 0.345 LSB | ss_cold, sample 5 | linearity | met, extracted core |
-| Code-1023 current against 159.84375 times the reference, over mismatch | within 4 % | -1.35 % | ff_hot, sample 9 | linearity | met, extracted core |
+| Code-1023 current against 159.84375 times the reference, over mismatch | within 4 % | -1.32 % | ff_hot, sample 9 | linearity | met, extracted core |
 | Code-1023 current change, out 0.2 to 0.8 V | at most 1 % | 0.0058 % | ss_cold | compliance | met, extracted core |
-| Ramp through the register rises on every code, tt | at least 0.01 LSB | 0.980 LSB | tt | ramp | met, extracted core |
-| Ramp 480 to 543 at 20 MHz, smallest landed step | at least 0.01 LSB | 0.963 LSB | ss_cold | ramp | met, extracted core |
-| Ramp 480 to 543 at 20 MHz, largest landed error | at most 1 LSB | 0.399 LSB | ss_cold | ramp | met, extracted core |
-| Overhead supply current with the ramp running | at most 150 uA | 31.0 uA | tt | ramp | met, extracted core |
-| Code 511 to 512 within 1 LSB | at most 25 ns | 19.8 ns (14.8 at tt) | ss_cold | settle | met, extracted core |
+| Ramp through the register rises on every code, tt | at least 0.01 LSB | 0.977 LSB | tt | ramp | met, extracted core |
+| Ramp 480 to 543 at 20 MHz, smallest landed step | at least 0.01 LSB | 0.964 LSB | ss_cold | ramp | met, extracted core |
+| Ramp 480 to 543 at 20 MHz, largest landed error | at most 1 LSB | 0.262 LSB | ss_cold | ramp | met, extracted core |
+| Overhead supply current with the ramp running | at most 150 uA | 31.1 uA | tt | ramp | met, extracted core |
+| Code 511 to 512 within 1 LSB | at most 25 ns | 14.1 ns (10.1 at tt) | ss_cold | settle | met, extracted core |
 | Model against transistors, largest \|DNL\|, same corner and seed | within 0.1 LSB | 0.0345 LSB | ff_hot, sample 4 | model | met, model against extracted core |
 | Model endpoint INL over seeds, stretch | at most 1 LSB | 1.17 LSB | ss_cold, sample 2 | model | missed (stretch, gates nothing) |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | Icarus | logic | met |
@@ -68,38 +70,35 @@ specification gives it no limits:
 | Row of our own, range 1 | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
 | Every step positive, without mismatch | at least 0.01 LSB | 0.990 LSB | ff_hot | linearity |
-| Largest \|DNL\| and largest carry deviation, without mismatch | at most 0.8 and 0.1 LSB | 0.0098 and 0.0033 LSB | ff_hot, tt | linearity |
+| Largest \|DNL\| and largest carry deviation, without mismatch | at most 0.8 and 0.1 LSB | 0.044 and 0.044 LSB | ff_hot | linearity |
 | Code-1023 current against 79.921875 times the reference, over mismatch | within 4 % | -1.39 % | ss_cold, sample 10 | fullscale |
 | Smallest main-device Vsd at code 1023, over mismatch | at least 120 mV | 207 mV | ss_cold, sample 1 | fullscale |
-| 511 to 512 and 512 to 511 within 1 LSB | at most 25 ns | 21.9 and 24.4 ns | ss_cold, ff_hot | settle |
-| Carry margin past the old-new midpoint from 25 ns | at least 0.1 LSB | 0.50 LSB | ff_hot | settle |
-| Range 0 to 1 and 1 to 0 at code 1023, within 1 LSB of the new operating point | at most 10 us | 4.25 and 5.27 us | ff_hot | range_step |
-| Reference drains against n, code 512 (both ranges) | at most 1 mV | 0.88 mV (range 0), 0.73 mV | ff_hot | replica |
+| 511 to 512, and 512 to 511 or 32 to 31, within 1 LSB | at most 25 ns | 13.9 and 22.5 ns | ss_cold, ff_hot | settle |
+| 0 to 1023 and 1023 to 0 within 1 LSB | at most 250 ns | 195 ns | ff_hot | settle |
+| Output peak over every settle step | under 1.5 times full scale | 1.48 | ss_cold | settle |
+| Carry margin past the old-new midpoint from 25 ns, 511/512 and 31/32 | at least 0.1 LSB | 0.19 LSB | ss_cold | settle |
+| Range 0 to 1 and 1 to 0 at code 1023, within 1 LSB of the new operating point | at most 10 us | 3.70 and 4.89 us | ff_hot | range_step |
+| Code-0 current, without mismatch | at most 1 LSB | 0.020 LSB | ff_hot | linearity |
+| Reference drains against n, code 512 (both ranges) | at most 1 mV | 0.85 mV (range 0), 0.71 mV | ff_hot | replica |
 
-Rows of our own in range 0 hold both carries at every corner: 512 to 511 within 1 LSB in at most 25 ns (worst
-19.0 ns, at ff_hot), and from 25 ns after either carry's edge the output stays at least 0.1 LSB on the new
-code's side of the old-new midpoint (worst 0.39 LSB, at ss_cold). The largest carry step's \|DNL\| without
-mismatch, which shows whether n sits at the same voltage on every path, is held to 0.1 LSB (worst 0.0039 LSB).
-The main devices keep at least 120 mV of Vsd: 151 mV over the samples at code 1023 (ss_cold, sample 1), and
-153 mV over the compliance sweep. The model's largest \|DNL\| at tt without mismatch, a row that the model's
-planted fault aims at, read 0.0086 LSB. Six planted faults (three in circuits, one in the layout, two in the
-logic, one of them range driven past its flip-flop) were each caught. A seventh slip, an out switch's well
-tied to out, is caught by no row and is kept as a listed miss (datasheet, Rows not met).
+Rows of our own in range 0 hold the carries at every corner: 512 to 511 and the divider's own 32 to 31 within
+1 LSB in at most 25 ns (worst 18.0 ns, at ff_hot), and from 25 ns after any carry's edge the output stays at
+least 0.1 LSB on the new code's side of the old-new midpoint (worst 0.32 LSB, at ss_cold). 0 to 1023 and
+1023 to 0 come within 1 LSB in at most 250 ns (worst 104 ns), and no step of the settle bench drives the output
+past 1.5 times full scale (worst 1.30). Code 0 gives at most 0.022 LSB. The largest carry step's \|DNL\|
+without mismatch, which shows whether n sits at the same voltage on every path, is held to 0.1 LSB (worst
+0.026 LSB). The main devices keep at least 120 mV of Vsd: 151 mV over the samples at code 1023 (ss_cold,
+sample 1), and 153 mV over the compliance sweep. Seven planted faults (four in circuits, one in the layout, two
+in the logic) are each caught, the out switch's well tied to out by range 1's carry row. The overshoot above the larger of a step's old and new currents (goal 10 % of full scale) and
+its charge over 25 ns (goal 0.3 pC) are printed as stretch rows and missed: up to 30 % and 1.56 pC in range 0
+and 48 % and 1.40 pC in range 1, on the large upward steps at ss_cold (datasheet, Normal operation).
 
-`make crossings` met every range 0 row at the three crossings of the ranges, and missed two range 1 rows, which
-signoff/pending lists: 512 to 511 at ff with 1.62 V and 125 C (27.6 ns) and the change back to range 0 at ss
-with low R and C (11.0 us). `make fullscale-seeds` measured a full-scale sigma of 0.79 % at tt and 0.91 % at
-ss_cold over 100 seeds in range 0, and 0.69 % and 0.85 % in range 1. `make seeds` ran the model over 300 fixed
-seeds at tt and ss_cold in both ranges: every seed met the monotonic, dnl and fullscale rows, the DNL stretch
-held for 100 % of seeds in range 0 and 99.3 % and 96.7 % in range 1, and the model's INL stretch for 99.7 % and
-96.0 % in range 0 and 95.7 % and 85.3 % in range 1 (tt and ss_cold).
-
-CI took 21.8 minutes and 103.6 CPU-minutes on 8 cores (`.ci/run` on a clean clone of 3cb3243, with an empty
-HOME and Debian's python3 first on PATH, 2026-12-21, nothing else of ours running), with 216 pytest tests
-passed and both configurations signed off. An earlier clean-clone run of f42f902, while other jobs still
-shared the machine, took 29.6 minutes and 120.7 CPU-minutes. Both runs' tables of rows equal the release run's
-in every worst figure and place. Range 1 adds about 22 CPU-minutes, estimated from the per-run CPU that `make
-crossings` printed at tt. Only this paragraph changed after the later run.
+`make crossings` met every range 0 row at the three crossings of the ranges, and missed two range 1 rows at ff
+with 1.62 V and 125 C, which signoff/pending lists: 512 to 511 (26.0 ns) and the carry margin of 31 to 32
+(-0.054 LSB). `make fullscale-seeds` measured a full-scale sigma of 0.79 % at tt and 0.91 % at ss_cold over 100
+seeds in range 0, and 0.69 % and 0.85 % in range 1, and `make seeds` ran the model over 300 fixed seeds at tt
+and ss_cold in both ranges. Both ran on the matrix before the large-step repair and were not repeated on the
+repaired one.
 
 `signoff/pending`, which CI prints, lists the rows not met and the parts not built: the two range 1 crossing
 misses above and the detector loop.

@@ -41,14 +41,17 @@ Results
 -------
 
 The figures below come from `make crossings JOBS=3` run on 2026-12-21 on the drawn core's extraction, with the
-rest of the DAC from its schematic, while other simulations shared the machine. The replica bench ran
-afterwards by the same rule, with `make build/crossings/replica.CORNER.log`. CPU is signoff and ngspice
-together, one core each, and a settle or linearity run's CPU covers both ranges.
+rest of the DAC from its schematic, while the release run shared the machine. CPU is signoff and ngspice
+together, one core each, and a settle, linearity or replica run's CPU covers both ranges. The settle bench is
+the ten-edge one, with 31/32 and both large steps.
 
-Two figures miss their rows, both at a crossing and both in rows of our own. Going back from range 1 to range 0
-at ss_cold_low_rc the output creeps 1.6 LSB above range 0's operating point and is still 1.5 LSB above it 11 us
-after the edge, so the bench reads 11.0 us against 10. 512 to 511 in range 1 at ff_hot_low_supply takes
-27.6 ns against 25. Both stay listed in signoff/pending. Every other figure meets its row.
+Two figures miss their rows, both in range 1 at ff_hot_low_supply and both in rows of our own. 512 to 511 takes
+26.0 ns against 25 (27.6 ns before the large-step repair), and 31 to 32 is still 0.56 LSB short of its new value
+25 ns after the edge, a carry margin of -0.054 LSB against 0.1. Both stay listed in signoff/pending. The change
+back to range 0 at ss_cold_low_rc, which missed before the repair (11.0 us), now reads 9.97 us against 10.
+Every other figure meets its row, the nearest being 0 to 1023 at ss_cold_low_rc in range 0 (239 ns against
+250) and the output peak there in range 1 (1.49 against 1.5). The overshoot and charge goals are stretch rows,
+missed at every corner.
 
 .. list-table:: Compliance, code 1023 in range 0, out from 0.2 to 0.8 V
    :header-rows: 1
@@ -60,19 +63,19 @@ after the edge, so the bench reads 11.0 us against 10. 512 to 511 in range 1 at 
    * - tt
      - 0.0026
      - 273
-     - 24
+     - 23
    * - ff_hot_low_supply
-     - 0.0117
-     - 230
-     - 24
+     - 0.0113
+     - 229
+     - 25
    * - ss_cold_low_rc
      - 0.0083
      - 137
-     - 25
+     - 21
    * - ff_hot_high_rc
      - 0.0026
      - 387
-     - 25
+     - 22
 
 .. list-table:: Linearity, all 1024 codes, range 0, no mismatch
    :header-rows: 1
@@ -81,37 +84,47 @@ after the edge, so the bench reads 11.0 us against 10. 512 to 511 in range 1 at 
      - Smallest step (LSB), at least 0.01
      - Largest \|DNL\| (LSB), at most 0.8
      - Largest carry \|DNL\| (LSB), at most 0.1
+     - Code 0 (LSB), at most 1
      - Full-scale error (%), within 4
      - Reference pin current (uA)
      - Main-device Vsd at code 1023 (mV)
+     - CPU (s), both ranges
    * - tt
      - 0.9965
      - 0.0035
      - 0.0028
-     - -0.003
+     - 0.0002
+     - -0.00
      - 10.007
      - 273
+     - 56
    * - ff_hot_low_supply
-     - 0.9891
-     - 0.0109
-     - 0.0031
-     - -0.415
+     - 0.9943
+     - 0.0407
+     - 0.0407
+     - 0.0368
+     - -0.36
      - 10.007
      - 230
+     - 47
    * - ss_cold_low_rc
      - 0.9934
      - 0.0066
      - 0.0066
-     - -0.027
+     - 0.0002
+     - -0.03
      - 10.004
      - 137
+     - 60
    * - ff_hot_high_rc
-     - 0.9942
-     - 0.0058
-     - 0.0015
-     - -0.467
+     - 0.9958
+     - 0.0115
+     - 0.0115
+     - 0.0071
+     - -0.46
      - 10.010
      - 387
+     - 48
 
 .. list-table:: Linearity, all 1024 codes, range 1, no mismatch
    :header-rows: 1
@@ -120,35 +133,40 @@ after the edge, so the bench reads 11.0 us against 10. 512 to 511 in range 1 at 
      - Smallest step (LSB), at least 0.01
      - Largest \|DNL\| (LSB), at most 0.8
      - Largest carry \|DNL\| (LSB), at most 0.1
+     - Code 0 (LSB), at most 1
      - Full-scale error (%), within 4
      - Reference pin current (uA)
      - Main-device Vsd at code 1023 (mV)
    * - tt
      - 0.9964
      - 0.0036
-     - 0.0033
-     - -0.001
+     - 0.0034
+     - 0.0003
+     - -0.00
      - 10.007
      - 329
    * - ff_hot_low_supply
-     - 0.9872
-     - 0.0128
-     - 0.0022
-     - -0.059
+     - 0.9944
+     - 0.0598
+     - 0.0598
+     - 0.0338
+     - -0.01
      - 10.007
      - 298
    * - ss_cold_low_rc
      - 0.9975
      - 0.0025
      - 0.0018
-     - -0.004
+     - 0.0003
+     - -0.00
      - 10.004
      - 192
    * - ff_hot_high_rc
-     - 0.9949
-     - 0.0051
-     - 0.0019
-     - -0.008
+     - 0.9958
+     - 0.0318
+     - 0.0318
+     - 0.0065
+     - -0.01
      - 10.011
      - 446
 
@@ -157,68 +175,93 @@ after the edge, so the bench reads 11.0 us against 10. 512 to 511 in range 1 at 
 
    * - Corner
      - 511 to 512 (ns), at most 25
-     - 512 to 511 (ns), at most 25
+     - 512 to 511 and 32 to 31 (ns), at most 25
      - Carry margin (LSB), at least 0.1
-     - Glitch, rise and fall (pC)
-     - 0 to 1023 (ns)
+     - 0 to 1023 and 1023 to 0 (ns), at most 250
+     - Distance 1 us after them (LSB)
+     - Output peak over full scale, under 1.5
+     - Overshoot (% of full scale) and charge (pC), goals 10 and 0.3
+     - CPU (s), both ranges
    * - tt
-     - 14.8
-     - 17.3
-     - 0.51
-     - 0.13, 0.42
-     - 511
+     - 10.1
+     - 16.3, 9.7
+     - 0.45
+     - 13, 87
+     - 0.01, 0.06
+     - 1.30
+     - 30, 1.08
+     - 727
    * - ff_hot_low_supply
-     - 13.4
-     - 22.7
-     - 0.51
-     - 1.00, 0.58
-     - 30
+     - 7.0
+     - 20.4, 12.7
+     - 0.49
+     - 21, 101
+     - 0.14, 0.06
+     - 1.10
+     - 11, 0.24
+     - 683
    * - ss_cold_low_rc
-     - 20.5
-     - 18.1
-     - 0.38
-     - 0.44, 0.35
-     - 803
+     - 15.2
+     - 16.7, 12.1
+     - 0.26
+     - 239, 68
+     - 0.23, 0.04
+     - 1.30
+     - 30, 1.59
+     - 773
    * - ff_hot_high_rc
-     - 13.4
-     - 18.3
-     - 0.52
-     - 0.19, 0.49
-     - 391
+     - 6.9
+     - 17.3, 9.2
+     - 0.48
+     - 16, 119
+     - 0.04, 0.08
+     - 1.14
+     - 16, 0.45
+     - 660
 
 .. list-table:: Settle through the register, range 1
    :header-rows: 1
 
    * - Corner
      - 511 to 512 (ns), at most 25
-     - 512 to 511 (ns), at most 25
+     - 512 to 511 and 32 to 31 (ns), at most 25
      - Carry margin (LSB), at least 0.1
-     - Glitch, rise and fall (pC)
-     - 0 to 1023 (ns)
+     - 0 to 1023 and 1023 to 0 (ns), at most 250
+     - Distance 1 us after them (LSB)
+     - Output peak over full scale, under 1.5
+     - Overshoot (% of full scale) and charge (pC), goals 10 and 0.3
    * - tt
-     - 18.2
-     - 21.7
-     - 0.52
-     - 0.14, 0.31
-     - 983
+     - 10.9
+     - 20.2, 11.2
+     - 0.39
+     - 13, 161
+     - 0.07, 0.11
+     - 1.32
+     - 32, 0.76
    * - ff_hot_low_supply
-     - 17.2
-     - 27.6
-     - 0.51
-     - 0.70, 0.44
-     - 993
+     - 10.2
+     - 26.0, 24.2
+     - -0.05
+     - 26, 191
+     - 0.12, 0.13
+     - 1.01
+     - 7, 0.08
    * - ss_cold_low_rc
-     - 22.1
-     - 21.4
-     - 0.52
-     - 0.38, 0.26
-     - 978
+     - 14.3
+     - 20.6, 18.5
+     - 0.34
+     - 21, 124
+     - 0.07, 0.08
+     - 1.49
+     - 49, 1.42
    * - ff_hot_high_rc
-     - 17.4
-     - 23.3
-     - 0.51
-     - 0.12, 0.38
-     - 992
+     - 9.9
+     - 21.6, 20.4
+     - 0.23
+     - 19, 223
+     - 0.10, 0.16
+     - 1.04
+     - 13, 0.29
 
 .. list-table:: Range change at code 1023
    :header-rows: 1
@@ -229,25 +272,25 @@ after the edge, so the bench reads 11.0 us against 10. 512 to 511 in range 1 at 
      - Distance from the operating point 10 us after the change, to range 1 and to range 0 (LSB)
      - CPU (s)
    * - tt
-     - 3.77
-     - 5.15
-     - 0.18, 0.14
-     - 156
+     - 3.24
+     - 4.45
+     - 0.18, 0.15
+     - 133
    * - ff_hot_low_supply
-     - 4.13
-     - 5.28
-     - 0.13, 0.45
-     - 151
+     - 3.71
+     - 4.92
+     - 0.20, 0.42
+     - 123
    * - ss_cold_low_rc
-     - 3.37
-     - 11.00
-     - 0.29, 1.62
-     - 150
+     - 2.88
+     - 9.97
+     - 0.22, 0.83
+     - 133
    * - ff_hot_high_rc
-     - 4.31
-     - 5.33
-     - 0.15, 0.17
-     - 145
+     - 3.73
+     - 4.87
+     - 0.18, 0.19
+     - 143
 
 .. list-table:: Replica, reference drains against n at code 512
    :header-rows: 1
@@ -255,45 +298,36 @@ after the edge, so the bench reads 11.0 us against 10. 512 to 511 in range 1 at 
    * - Corner
      - Range 0 (mV), at most 1
      - Range 1 (mV), at most 1
+     - CPU (s), both ranges
    * - tt
      - 0.30
      - 0.17
+     - 21
    * - ff_hot_low_supply
-     - 0.38
-     - 0.34
+     - 0.44
+     - 0.30
+     - 21
    * - ss_cold_low_rc
      - 0.45
      - 0.31
+     - 24
    * - ff_hot_high_rc
      - 0.93
      - 0.82
+     - 22
 
-Convergence and run time
-------------------------
+Convergence
+-----------
 
-No DC sweep needed gmin or source stepping at any point. Each settle run needs dynamic gmin stepping once,
-for its initial operating point, at tt as at every crossing. No crossing run took noticeably longer than its
-tt run.
+Each settle run needed dynamic gmin stepping once, for its initial operating point, at tt as at every
+crossing. The linearity sweeps at ss_cold_low_rc needed it at four points in each range, and it completed each
+time. No DC sweep fell back to a transient operating point.
 
 Notes
 -----
 
-The change back to range 0 at ss_cold_low_rc is the range-change tail that ss_cold already shows. vbc, which
-the 5 uA generator holds near its clamp at the cold corners, settles over about 10 us, and the idle dump
-cascodes' sources trail n through their keepers. At ss_cold the output comes within 1 LSB at 5.0 us and then
-creeps to 0.97 LSB above the operating point by 10 us (range-change bench of the release run). The low R and C
-crossing differs from ss_cold in the generator's 60 kOhm and in the wiring, and this run does not separate
-which of them takes the creep past 1 LSB. Holding vbc stiff against the idle cascodes' charge, or keepers that
-finish within the step, is the large-step repair's, and this case is kept for it.
-
-512 to 511 in range 1 at ff_hot_low_supply is R30's case at half the current. The idle cascode charges from n
-at half the range 0 current, and at 1.62 V and 125 C the lower switches' weak pull-up opens them last, so the
-new divider source carries the idle cascode longest. Range 1 reads 24.4 ns at ff_hot in the sign-off, 0.6 ns
-inside the row. The drivers' and switches' sizes are left as they are until the large-step repair, which
-changes the same turn-on and turn-off.
-
-The large step from 0 to 1023 takes 30 to 803 ns to come within 1 LSB in range 0 and about a microsecond in
-range 1, and longest at the cold corners, where the main devices have the least Vsd. No row holds it yet.
-
-A run of the compliance, linearity and settle benches on 2026-12-21, before the second range, met every row,
-with 512 to 511 at 22.7 ns at ff_hot_low_supply.
+512 to 511 in range 1 at ff_hot_low_supply is R30's case at half the current. The cascode of the source that
+moves to the divider charges a from n until the lower switch opens, and at 1.62 V and 125 C that takes longest.
+The lower switch's pull-up sets the trade: a faster one leaves a larger remainder to the keeper, which made
+0 to 1023 take 260 ns at ss_cold in one attempt (design failures). 31 to 32 in range 1 at the same crossing is
+the divider's branch nodes recharging from the range's half current, with no glitch of the switches behind it.

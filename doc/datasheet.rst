@@ -10,7 +10,10 @@ the unit sources' mismatch.
 The matched core (reference, unit sources and divider units) is drawn in common centroid and clean in DRC and
 LVS. The switches, cascodes, steering pairs, drivers, reference mirror and logic are simulated from their
 schematics. Every figure below names the run that made it. "Release run" is `signoff run --release` on both
-sign-off configurations, made on a clean clone of this tree on 2026-12-21.
+sign-off configurations, made on a clean clone of commit 0d3c060 on 2026-12-21. Its model bench stopped on a
+false operating point in the block runs' idle sweep, which the next commit mended (see the model below), so
+the model's figures come from the CI run of that commit ("CI run"), which ran every row again. Every other
+row of the CI run read the same as the release run.
 
 Ports
 -----
@@ -88,16 +91,16 @@ from the final value up to 1.2 us.
 The output current is 1.5625 uA a code for a 10 uA reference, so it scales with the current sunk from iref
 (159.84375 times it at code 1023). out must stay between 0.2 and 0.8 V. The current that is not at out flows
 from dump, which is tied to vss. The 10 uA reference and the load's 2 pF set the specified conditions, and the
-supply is 1.62 to 1.98 V from -40 to 125 C. At 125 C the idle out switches leak into out, so code 0 gives
-0.53 uA at ff_hot (0.34 LSB) in range 0 and 0.21 uA (0.27 LSB) in range 1, against under 0.001 uA at tt
-(linearity bench of the release run, without mismatch).
+supply is 1.62 to 1.98 V from -40 to 125 C. At 125 C the off out switches leak into out, so code 0 gives
+35 nA at ff_hot (0.022 LSB) in range 0 and 15 nA (0.020 LSB) in range 1, against under 0.001 uA at tt
+(linearity bench of the release run, without mismatch, held by the zero-scale rows at 1 LSB).
 
 The range input is registered with the code, so range 1 takes effect at a clock edge, and rst_n clears it
 to range 0. Range 1 passes the reference through 8 fingers instead of 4, so every unit current halves, code
 1023 gives 79.921875 times the reference current (799.2 uA for 10 uA) and the LSB is 0.78125 uA. Every step is
 still positive by construction. A range change at code 1023 settles through vbp's and vbc's decoupling: the
-output comes within 1 LSB of the new range's operating point 4.25 us after the edge going to range 1 and
-5.27 us going back to range 0, at worst over the corners (range-change bench of the release run), and has no
+output comes within 1 LSB of the new range's operating point 3.70 us after the edge going to range 1 and
+4.89 us going back to range 0, at worst over the corners (range-change bench of the release run), and has no
 overshoot past 1 LSB. A loop that changes range should therefore wait 10 us before it trusts the output.
 
 To place the DAC in an xschem schematic, use xschem/rakmono.sym, whose pins netlist in the order of
@@ -191,15 +194,15 @@ core were not repeated for this release, so the tables give the extracted core a
    * - Largest carry-step \|DNL\| without mismatch (at most 0.1 LSB, own row)
      - 0.0028
      - 0.0039
-     - 0.0011
+     - 0.026
    * - Endpoint INL, worst of 10 seeds (LSB, no row)
      - 1.02
      - 1.17
-     - 0.81
+     - 0.83
    * - Full-scale error, range over 10 seeds (within 4 %)
      - -1.15 to +0.93
      - -1.32 to +1.01
-     - -1.35 to +0.34
+     - -1.32 to +0.37
    * - Smallest main-device Vsd at code 1023, over 10 seeds (at least 120 mV, own row)
      - 270
      - 151
@@ -209,45 +212,61 @@ core were not repeated for this release, so the tables give the extracted core a
      - 0.0058 %, 153 mV
      - 
    * - 511 to 512 within 1 LSB of the clock edge (at most 25 ns)
-     - 14.8
-     - 19.8
-     - 13.5
-   * - 512 to 511 within 1 LSB (at most 25 ns, own row)
-     - 17.3
-     - 17.8
-     - 19.0
-   * - Carry margin, both carries, from 25 ns to the next edge (at least 0.1 LSB, own row)
-     - 0.51
-     - 0.39
-     - 0.51
+     - 10.1
+     - 14.1
+     - 6.5
+   * - 512 to 511 and 32 to 31 within 1 LSB (at most 25 ns, own row)
+     - 16.3, 9.7
+     - 16.6, 12.7
+     - 18.0, 8.0
+   * - Carry margin, 511/512 and 31/32 both ways, from 25 ns to the next edge (at least 0.1 LSB, own row)
+     - 0.45
+     - 0.32
+     - 0.49
    * - Glitch charge over 25 ns, 511 to 512 and 512 to 511 (pC, goal 0.3, no row)
-     - 0.13, 0.42
-     - 0.43, 0.36
-     - 0.22, 0.51
+     - 0.38, 0.37
+     - 0.47, 0.29
+     - 0.35, 0.47
    * - Largest excursion past the old code, rise and fall (LSB, no row)
-     - 162, 22
-     - 129, 25
-     - 174, 16
-   * - 0 to 1023 and 1023 to 511 within 1 LSB (ns, no row)
-     - 511, 16
-     - 762, 19
-     - 383, 18
+     - 76, 25
+     - 8.5, 36
+     - 99, 14
+   * - 0 to 1023 and 1023 to 0 within 1 LSB (at most 250 ns, own row)
+     - 13, 87
+     - 90, 77
+     - 17, 104
+   * - Distance from the final value 1 us after 0 to 1023 and 1023 to 0 (LSB, no row)
+     - 0.006, 0.056
+     - 0.15, 0.047
+     - 0.069, 0.065
+   * - Output peak over every settle step (under 1.5 times full scale, own row)
+     - 1.30
+     - 1.29
+     - 1.16
+   * - Largest overshoot above the larger of old and new, of full scale, and its charge over 25 ns (goals 10 % and 0.3 pC, stretch)
+     - 30 %, 1.08 pC
+     - 29 %, 1.56 pC
+     - 20 %, 0.50 pC
+   * - Code-0 current without mismatch (at most 1 LSB, own row)
+     - 0.0002
+     - 0.0002
+     - 0.022
    * - vbc's largest excursion after 511 to 512, 512 to 511 and 0 to 1023 (mV, no row)
-     - 1.7, 1.0, 24.3
-     - 1.5, 1.0, 21.5
-     - 1.9, 1.2, 25.8
+     - 1.6, 1.2, 1.9
+     - 1.5, 1.2, 1.9
+     - 2.0, 1.4, 1.9
    * - Ramp 480 to 543 at 20 MHz, smallest landed step (at least 0.01 LSB)
-     - 0.980
-     - 0.963
-     - 0.982
+     - 0.977
+     - 0.964
+     - 0.970
    * - Ramp, largest landed error (at most 1 LSB)
-     - 0.282
-     - 0.399
-     - 0.263
+     - 0.141
+     - 0.262
+     - 0.157
    * - Overhead supply current with the ramp running (at most 150 uA at tt)
-     - 31.0
-     - 27.7
-     - 41.3
+     - 31.1
+     - 27.8
+     - 38.9
    * - Model against transistors, largest \|DNL\|, worst of 4 seeds (within 0.1 LSB)
      - 0.0082
      - 0.0031
@@ -259,7 +278,7 @@ core were not repeated for this release, so the tables give the extracted core a
    * - Reference drains against n at code 512 (at most 1 mV, own row)
      - 0.30
      - 0.50
-     - 0.88
+     - 0.85
 
 The compliance sweep runs at ss_cold only, as the specification sets it. The reference pin current read 10.004
 to 10.011 uA in every run. The model's own row at tt without mismatch, which the model's planted fault aims
@@ -287,65 +306,86 @@ change both ways. Its linearity over many seeds comes from the model (below). Th
    * - Smallest step without mismatch (at least 0.01 LSB)
      - 0.996
      - 0.997
-     - 0.990
+     - 0.996
    * - Largest \|DNL\| without mismatch (at most 0.8 LSB)
      - 0.0036
      - 0.0026
-     - 0.0098
+     - 0.044
    * - Largest carry-step \|DNL\| without mismatch (at most 0.1 LSB)
-     - 0.0033
+     - 0.0034
      - 0.0020
-     - 0.0023
+     - 0.044
    * - Endpoint INL without mismatch (LSB, no row)
      - 0.055
      - 0.040
-     - 0.081
+     - 0.154
    * - Full-scale error against 79.921875 times the reference, range over 10 seeds (within 4 %)
      - -1.13 to +0.51
      - -1.39 to +0.62
-     - -0.96 to +0.39
+     - -0.94 to +0.41
    * - Smallest main-device Vsd at code 1023, over 10 seeds (at least 120 mV)
      - 325
      - 207
      - 350
    * - 511 to 512 within 1 LSB of the clock edge (at most 25 ns)
-     - 18.2
-     - 21.9
-     - 17.3
-   * - 512 to 511 within 1 LSB (at most 25 ns)
-     - 21.7
-     - 20.9
-     - 24.4
-   * - Carry margin, both carries (at least 0.1 LSB)
-     - 0.52
-     - 0.52
-     - 0.50
+     - 10.9
+     - 13.9
+     - 10.3
+   * - 512 to 511 and 32 to 31 within 1 LSB (at most 25 ns)
+     - 20.2, 11.2
+     - 20.3, 19.7
+     - 22.5, 18.7
+   * - Carry margin, 511/512 and 31/32 both ways (at least 0.1 LSB)
+     - 0.39
+     - 0.19
+     - 0.31
    * - Glitch charge over 25 ns, 511 to 512 and 512 to 511 (pC, no row)
-     - 0.14, 0.31
-     - 0.37, 0.25
-     - 0.12, 0.39
+     - 0.31, 0.28
+     - 0.37, 0.22
+     - 0.32, 0.36
+   * - 0 to 1023 and 1023 to 0 within 1 LSB (at most 250 ns)
+     - 13, 161
+     - 21, 141
+     - 21, 195
+   * - Distance from the final value 1 us after 0 to 1023 and 1023 to 0 (LSB, no row)
+     - 0.069, 0.11
+     - 0.056, 0.094
+     - 0.14, 0.14
+   * - Output peak over every settle step (under 1.5 times full scale)
+     - 1.32
+     - 1.48
+     - 1.06
+   * - Largest overshoot above the larger of old and new, of full scale, and its charge over 25 ns (goals 10 % and 0.3 pC, stretch)
+     - 32 %, 0.76 pC
+     - 48 %, 1.40 pC
+     - 16 %, 0.33 pC
+   * - Code-0 current without mismatch (at most 1 LSB)
+     - 0.0003
+     - 0.0003
+     - 0.020
    * - Reference drains against n at code 512 (at most 1 mV)
      - 0.17
      - 0.35
-     - 0.73
+     - 0.71
    * - Range 0 to 1 at code 1023, within 1 LSB of range 1's operating point (at most 10 us)
-     - 3.77
-     - 3.36
-     - 4.25
+     - 3.24
+     - 2.88
+     - 3.70
    * - Range 1 to 0 at code 1023, within 1 LSB of range 0's operating point (at most 10 us)
-     - 5.15
-     - 4.96
-     - 5.27
+     - 4.45
+     - 4.10
+     - 4.89
    * - Distance from the operating point 10 us after each change, to range 1 and to range 0 (LSB, no row)
-     - 0.18, 0.14
-     - 0.19, 0.97
-     - 0.14, 0.22
+     - 0.18, 0.15
+     - 0.15, 0.47
+     - 0.22, 0.25
 
 The range change is measured through the register at code 1023: range 0 to 1 and, 11 us later, back to 0, with
 the clock stopped after each edge, against each range's operating point with the drivers' inputs forced. Both
-directions approach the new value without overshoot at tt and ff_hot. At ss_cold the change back to range 0
-comes within 1 LSB at 4.96 us and then creeps to 0.97 LSB above range 0's operating point by 10 us, as vbc
-settles. In range 1 the main devices keep 207 mV of Vsd at worst, against 151 mV in range 0, because the
+directions approach the new value monotonically and pass it by at most 0.37 LSB going to range 1, then drift
+back over microseconds. At ss_cold the change back to range 0 comes within 1 LSB at 4.10 us, passes range 0's
+operating point by 0.97 LSB at 6 us and is 0.57 LSB above it at 10 us, as vbp and vbc settle (the release run's
+waveforms, read at 0.1 to 10 us after each edge). In range 1 the main devices keep 207 mV of Vsd at worst, against 151 mV in range 0, because the
 cascodes run at half the current a cell with vbc at about the same level.
 
 .. image:: linearity_range1.png
@@ -369,7 +409,8 @@ Linearity over many seeds, from the model
 
 The sign-off's 10 seeds a corner are too few for the share of parts that meet a row. `make seeds` takes the
 model's block runs and its 1024-code sweep, without the transistor sweep, over 300 fixed seeds at tt and at
-ss_cold in each range, on the extracted core, each range's model taking its parameters from block runs in that
+ss_cold in each range, on the extracted core with the switch matrix before the large-step repair (it was not
+repeated on the repaired matrix), each range's model taking its parameters from block runs in that
 range (1200 runs, 135 CPU-minutes in all, 2026-12-21). The figures come from the model. Its agreement with the
 transistors on largest \|DNL\| was measured in range 0 in the release run, within 0.008 LSB at tt and 0.003 LSB
 at ss_cold. Seeds 1 to 300 are the same at both corners, so each range's columns are 300 draws at two corners,
@@ -435,7 +476,8 @@ Full-scale current
 ------------------
 
 The full-scale current follows the reference. `make fullscale-seeds` (2026-12-21) solved code 1023 for 100
-fixed seeds at tt and at ss_cold, in both ranges, on the extracted core, and measured:
+fixed seeds at tt and at ss_cold, in both ranges, on the extracted core with the switch matrix before the
+large-step repair (not repeated since), and measured:
 
 .. list-table::
    :header-rows: 1
@@ -512,40 +554,41 @@ Crossings of the ranges
 The compliance, linearity, settle, range-change and replica benches also ran without mismatch, in both ranges
 where a bench has range 1 rows, at ff with 1.62 V and 125 C, at ss with 1.62 V, -40 C and low R and C, and at
 ff with 1.98 V, 125 C and high R and C (`make crossings`, 2026-12-21, extracted core). Every range 0 figure met
-its row. Two range 1 figures did not, and both stay listed in signoff/pending:
+its row. Two range 1 figures did not, both at ff with 1.62 V and 125 C, and both stay listed in
+signoff/pending:
 
-* 512 to 511 in range 1 at ff with 1.62 V and 125 C takes 27.6 ns against 25, where the idle cascode charges
-  from n at half the current and the lower switches' weak pull-up opens them last (range 0 takes 22.7 ns
-  there).
-* Range 1 back to range 0 at ss with low R and C reads 11.0 us against 10. The output creeps to 1.6 LSB above
-  range 0's operating point while vbc and the idle cascodes' sources settle.
+* 512 to 511 takes 26.0 ns against 25, where a charges from n at half the current until the lower switch opens
+  (27.6 ns before the large-step repair; range 0 takes 20.4 ns there).
+* 31 to 32 is still 0.56 LSB short of its new value 25 ns after the edge, a margin of -0.054 LSB against 0.1,
+  as the branch nodes that move from dump to out recharge from the divider's 25 uA.
 
-The crossings note has the tables.
+The closest figures that met are 0 to 1023 at ss with low R and C in range 0 (239 ns against 250), its output
+peak in range 1 (1.49 times full scale against 1.5), and the change back to range 0 there (9.97 us against
+10). The crossings note has the tables.
 
 Carries and large steps
 -----------------------
 
-The figures in this section come from the settle and ramp benches of the release run, and the 10 ns from the
-scratch deck named above. Within 25 ns of a carry the output does swing past the old code. At 511 to 512 the load current first dips by
-up to 174 LSB for about 2 ns, and at 512 to 511 it first rises by up to 25 LSB above the old code (range 0). Both are
-over within about 4 ns. What follows is in the step's own direction. After 511 to 512 the out cascode that
-turns on gives up part of its channel charge, and after 512 to 511 the cascode that goes idle charges from n,
-which takes current from the divider until its lower switch opens about 10 ns after the edge. The plot above
-shows both.
+The figures in this section come from the settle and ramp benches of the release run. Within 25 ns of a carry
+the output does swing past the old code. At 511 to 512 the load current first dips by up to 99 LSB for about
+a nanosecond, and at 512 to 511 it first rises by up to 36 LSB above the old code (range 0). Both are over
+within about 3 ns. What follows is in the step's own direction. After 511 to 512 the cascode of the source
+that leaves the divider gives up a's charge into out, and after 512 to 511 the cascode that goes idle charges
+a from n, which takes current from the divider until its lower switch opens 5 to 10 ns after the edge. The
+plot above shows both.
 
-The idle cascodes end a few tens of mV short of n, because they charge while n itself is pulled down, and
-their keepers make up the difference over microseconds. The charge that vbc sees therefore does not cancel
-exactly between the cascode that goes idle and the one that turns on. vbc moves by up to 1.9 mV at a carry and
-by up to 26 mV at 0 to 1023, and recovers as the keepers finish. At ss_cold, where the main devices have the
-least Vsd, that moves the output by a few tenths of an LSB for about a microsecond after a large step. It shows
-as the ramp's landing error (0.399 LSB at ss_cold, where the ramp starts 1 us after a step from 0 to 479) and
-as the large steps' settling above. In range 1 the same tail is twice as large in LSB and lasts several
-microseconds, and it sets how long a range change takes. The model leaves it out.
+An idle cascode ends a few tens of mV short of n, because it charges while n itself is pulled down, and its
+keeper makes up the difference over microseconds. A carry idles one cascode and wakes another, and so does a
+large step, so vbc moves by at most 2 mV at a carry and 4.4 mV at 0 to 1023, and the tail that follows stays
+under 0.15 LSB 1 us after the edge. The ramp's landing error, 1 us after its step from 0 to 479, is
+0.26 LSB at ss_cold. Before the repair, fifteen idle cascodes were left short at once, vbc fell by 21 mV, and
+the output was still 1.28 LSB high 1 us after 0 to 1023 at ss_cold (design failures). The model leaves the
+tail out.
 
 Supply current and area
 -----------------------
 
-The overhead current, everything from vdd except the 1.6 mA that goes to out or dump, is 31.0 uA at tt
+The overhead current, everything from vdd except the 1.6 mA that goes to out or dump, is 31.1 uA at tt
 with the ramp running in range 0, against 150 uA (ramp bench, release run). Range 1 adds no current to it:
 the vbc generator stays at 5 uA and the reference at 10 uA. The drawn core takes 46,827 um2. The other
 blocks are not drawn.
@@ -560,9 +603,14 @@ code f the target output current is
 
     I(out) = sum of output_current_i for i < k  +  divider_current_k * S(f)  -  k * output_conductance * V(out)
 
-where S(f) is the sum of the branch currents whose bits are set in f over the sum of all seven. The output
-reaches that target as a first-order lag, with rise_time_constant while the target is above the output and
-fall_time_constant otherwise, and dump takes the rest of the 16 sources' current.
+where S(f) is the sum of the branch currents whose bits are set in f over the sum of all seven, and the out
+switches that are off (16 - k of them) each add idle_leakage_current - idle_leakage_conductance * V(out). The
+output reaches that target as a first-order lag, with rise_time_constant while the target is above the output
+and fall_time_constant otherwise, and dump takes the rest of the 16 sources' current. On top of that, each out
+switch has a gate that follows its source's state as a first-order edge, and the switch changes state when
+its gate crosses switch_threshold. A switch that turns on then passes switch_on_charge to out, spread over
+switch_on_time_constant, and one that turns off takes away switch_off_charge over its own time constant. That
+glitch is what makes a carry take time to settle to 1 LSB, which a first-order lag of a 1-LSB step never does.
 
 .. list-table::
    :header-rows: 1
@@ -570,7 +618,7 @@ fall_time_constant otherwise, and dump takes the rest of the 16 sources' current
    * - Parameter
      - Unit
      - Meaning
-     - Value at tt, no mismatch (model bench of the release run)
+     - Value at tt, no mismatch (model bench, `signoff sim`, same tree as the CI run)
    * - output_current_0 to output_current_15
      - A
      - each source at out, at 0 V on out
@@ -590,48 +638,70 @@ fall_time_constant otherwise, and dump takes the rest of the 16 sources' current
    * - output_conductance
      - S
      - each source at out
-     - 4.7 nS
+     - 4.75 nS
+   * - idle_leakage_current, idle_leakage_conductance
+     - A, S
+     - each off out switch's leakage into out at 0 V, and its fall per volt of out
+     - 16 pA, 28 pS (at ff_hot 0.45 nA and 2.3 nS)
    * - rise_time_constant, fall_time_constant
      - s
      - time to 1 - 1/e of a code 0 to 1023 step and of the step back to 0, from the drivers' inputs
-     - 0.29, 0.51 ns
+     - 2.06, 0.021 ns
+   * - switch_edge_time_constant, switch_threshold
+     - s, 1
+     - the out switches' gate edge and the fraction of its swing where a switch changes state, solved from
+       the on and off delays of the transistors' carry run
+     - 2.88 ns, 0.141
+   * - switch_on_charge, switch_on_time_constant, switch_off_charge, switch_off_time_constant
+     - C, s
+     - the last excursion of the transistors' carries, up and down: its area and its decay to 1 LSB
+     - 0.58 pC, 2.07 ns, 0.22 pC, 2.60 ns
 
 The model bench (benches/model.py) makes the block runs at the corner and seed of the run, through exactly the
 netlist of the transistor sweep, so that every device gets the same mismatch draw. It drives the switch
 drivers' inputs through a sequence of states: every source at dump, each source alone at out, each source on
 the divider with its branches at dump and then at out, each branch alone, and code 1023 at two out voltages
-for the conductance. Every current at out is taken against a state with the same switches off, so that the off
-switches' leakage cancels, as it does between the transistor sweep's codes. That leakage is larger since the
-repair, because an idle low-Vt out switch now holds n's voltage off out (0.53 uA at code 0 at ff_hot
-without mismatch, release run), and it moves with V(out), which the model does not describe. The block runs
-read it into the branch currents, so the model's largest \|DNL\| at ff_hot stands further from the
-transistors' than at the other corners (0.0345 LSB at worst against 0.1 in the release run). A transient from code 0 to 1023 and
-back gives the two time constants. The bench then sweeps the compiled model through all 1024 codes into the
-same load, sweeps the transistors, and prints model.dnl_agreement_lsb, the difference of their largest
-\|DNL\|. It also prints the block runs' code-1023 current against the transistor sweep's, which differed by at
-most 2 pA in the release run, so the draws matched.
+for the conductance. With every source at dump it also raises out from 0 to 0.7 V on its source in series
+with the load, which takes out to about 0.65 V, for the off switches' leakage. The line is fitted through
+those points and reaches up to a fifth past them to code 1023's voltage: raising out further lost the
+operating point near the dump state's a at tt and ss_cold, where the leakage is a few pA. Each state's
+currents then lose the leakage at that state's own V(out) before the parameters are formed. A transient from
+code 0 to 1023 and back gives the two time constants, and a carry run of the transistors gives the glitch.
+The bench then sweeps the compiled model through all 1024 codes into the same load, sweeps the transistors,
+and prints model.dnl_agreement_lsb, the difference of their largest \|DNL\|. It also runs the model's carries
+against the transistors' and prints both settle times and their difference in per cent, and compares the
+model's 0 to 1023 step and the step back with the transistors'. It also prints the block runs' code-1023
+current against the transistor sweep's, which differed by at most 0.2 pA, so the draws matched.
 
-Last, the bench steps the drivers' inputs from 511 to 512 and back, on the transistors and on the model, and
-prints each carry's time to within 1 LSB for both. At tt without mismatch the transistors took 14.1 ns
-and 17.0 ns, and the model, whose lag starts within 1 LSB of a 1 LSB step, 0 ns (model bench of the release
-run). The model leaves out what happens inside those nanoseconds: the carry glitch
-(an excursion of tens of LSB past the new code, in the step's direction, that decays in 15 to 20 ns), the
-large steps' slow tail while vbc recovers (the model's time constants are the first swing's, under a
-nanosecond), the register, the INL bow above and the leakage offset at code 0. A loop simulated with the model
-sees each code at once. Because both carries stay on the new code's side of the midpoint from 25 ns on, a loop
-that samples 25 ns or more after its clock edge sees the same code with the model as with the transistors.
-Its currents hold for the reference current of its block runs.
+The model's 511 to 512 and 512 to 511 settle times come within 1.1 % of the transistors' at tt (11.28 and
+16.14 ns against 11.16 and 16.01 ns). It does not reproduce the first two nanoseconds of a carry, when the
+output swings by tens to hundreds of LSB either way, nor the divider's own carry, whose six branches switch
+at once. On a large step it gives each switching source the carry's charge in the step's direction, so its
+0 to 1023 differs from the transistors' by up to 235 % of full scale within the first nanoseconds, and it
+settles to 1 LSB in 16.1 ns against the transistors' 13.6 ns at tt (bench figures step_rise_difference_pct
+and model_step_rise_settle_ns). It also leaves out the input register, and a static bow of about 0.01 LSB
+within each segment, where the six branches measured one at a time sum to 0.13 % less than all six together at
+ff_hot.
+
+A loop simulated with the model sees the carries' settling and the large steps' first nanoseconds only
+roughly. Because every carry stays on the new code's side of the midpoint from 25 ns on, a loop that samples
+25 ns or more after its clock edge sees the same code with the model as with the transistors. Its currents hold for the reference current of its block runs.
 
 Rows not met
 ------------
 
 Every binding row of the specification and every row of our own, in both ranges, is met at every corner on
-the extracted core. The stretch goal on the model's endpoint INL, which gates nothing, is missed by one seed
-of four at ss_cold in the release run (1.17 LSB against 1) and by a few per cent of parts in the many-seed run
-above. Two range 1 figures miss their rows at the crossings of the ranges, outside the sign-off's corners
-(above), and stay listed in signoff/pending. The switches, cascodes, steering
-pairs, drivers and reference mirror are not drawn, and signoff therefore labels the DAC's rows as met on the
-schematic. One planted slip is not caught by any row: an out switch's n-well tied to out instead of to its
-source (tests/faults/out_switch_well_on_out.patch). It leaks every idle source into out, which bends INL by
-0.49 LSB at tt and 1.19 LSB at ss_cold and puts 3 to 10 uA on code 0 (linearity bench without mismatch on a patched copy, `signoff
-sim`, 2026-12-21), and no row holds either figure. It is kept as a listed miss.
+the extracted core. The stretch goals miss: the model's endpoint INL at one seed of four at ss_cold (1.17 LSB
+against 1, CI run), where the transistors read the same, and the large steps' overshoot and charge (30 % and
+1.56 pC in range 0, 48 % and 1.40 pC in range 1, against 10 % and 0.3 pC, release run). Two range 1 figures
+miss their rows at the crossings of the ranges, outside the sign-off's corners (above), and stay listed in
+signoff/pending. The switches, cascodes, steering pairs, drivers and reference mirror are not drawn, and
+signoff therefore labels the DAC's rows as met on the schematic.
+
+The zero-scale rows have no planted fault of their own. The slip planted for them, an out switch's n-well
+tied to out instead of to its source (tests/faults/out_switch_well_on_out.patch), put 3 to 10 uA on code 0
+while each source had its own idle out cascode. With out and dump on one cascode, only the divider's source
+holds its a near n at code 0, and the slip puts 0.16 to 0.58 LSB on code 0 in range 0 and 0.23 to 0.68 LSB in
+range 1, under the 1 LSB bar. It still moves every carry, by up to 0.59 LSB in range 1 at ff_hot, so it is a
+[[fault]] aimed at carry_dnl_range1 (linearity bench without mismatch on a patched copy, `signoff sim`,
+2026-12-21).

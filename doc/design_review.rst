@@ -234,8 +234,9 @@ The fix column gives what was built, which departs from the plan for R23 (see th
        source near n, and leak that source into out.
      - Serious
      - Each out and dump switch's well is tied to its own source, the cascode's drain.
-     - zero_scale and zero_scale_range1 (R32), and the slip planted as tests/faults/out_switch_well_on_out.patch,
-       which zero_scale catches
+     - The slip, planted as tests/faults/out_switch_well_on_out.patch, which carry_dnl_range1 catches (it
+       moves the carry at 960 by up to 0.59 LSB at ff_hot); zero_scale reads it at 0.16 to 0.68 LSB, under
+       its bar, since the repair of R31
    * - R27
      - The settle bench read the current into out, which includes the 2 pF's current.
      - Minor
@@ -292,9 +293,10 @@ will cover each once it is.
    * - R32
      - An out switch's well on out leaked every idle source into out and no row saw it.
      - Serious
-     - The linearity bench prints zero_scale_lsb, the code-0 current over the LSB.
-     - zero_scale and zero_scale_range1 (at most 1 LSB, every corner), and the planted fault, which
-       zero_scale catches
+     - The linearity bench prints zero_scale_lsb, the code-0 current over the LSB. With the repair of R31
+       only the divider's source holds its a near n at code 0, so the slip now puts only 0.16 to 0.68 LSB on
+       code 0, and its planted fault is caught by range 1's carry row instead.
+     - zero_scale and zero_scale_range1 (at most 1 LSB, every corner); the slip's fault, by carry_dnl_range1
    * - R33
      - The model folded the idle out switches' leakage into the branch currents, so its agreement margin
        at ff_hot fell to 0.033 LSB.

@@ -5,7 +5,7 @@ This note analyses the carry of the circuit before the carry repair, whose out s
 cascodes. The repair put the out and dump switches above the cascodes, and an out cascode no longer forms its
 channel from out when it turns on. The settle bench now prints the glitch of both carries as rise_glitch_pc
 and fall_glitch_pc, and the datasheet gives their figures. The runs below were not repeated on the repaired
-circuit.
+circuit, nor on the matrix of the large-step repair, where out and dump share one cascode.
 
 At the carry from 511 to 512, source 7 leaves the divider for its out cascode, and the six divider branches
 that carried 63 units of it to the output move to dump. The exchange is meant to be even, but the load current

@@ -268,13 +268,13 @@ core were not repeated for this release, so the tables give the extracted core a
      - 27.8
      - 38.9
    * - Model against transistors, largest \|DNL\|, worst of 4 seeds (within 0.1 LSB)
-     - 0.0082
-     - 0.0031
-     - 0.0345
+     - 0.0081
+     - 0.0030
+     - 0.0088
    * - Model's endpoint INL, worst of 4 seeds (at most 1 LSB, stretch)
      - 1.03
      - 1.17
-     - 0.84
+     - 0.86
    * - Reference drains against n at code 512 (at most 1 mV, own row)
      - 0.30
      - 0.50
@@ -282,10 +282,9 @@ core were not repeated for this release, so the tables give the extracted core a
 
 The compliance sweep runs at ss_cold only, as the specification sets it. The reference pin current read 10.004
 to 10.011 uA in every run. The model's own row at tt without mismatch, which the model's planted fault aims
-at, read 0.0086 LSB against 0.8. The glitch has no row: its goal of 0.3 pC is met by the upward carry at tt and
-ff_hot, and the other carries read 0.36 to 0.51 pC. The settle bench holds 511 for 8 us before the carries, so
-that they start from a settled code (see the large steps below), and 1023 to 511 is read against the value
-8 us after its edge.
+at, read 0.0081 LSB against 0.8 (CI run). The carry glitch has no row, and reads 0.29 to 0.47 pC against a
+goal of 0.3 pC. The settle bench holds 1023 and the last 0 for 3 us and 511 for 2 us after the drop from 1023,
+and takes each code's final value at the end of its hold.
 
 Range 1
 ~~~~~~~

@@ -402,7 +402,8 @@ T {interlock: a switch's pull-up waits until the path taking over
 has its gate low, so the out switch never turns off before the dump
 or divider switch is on. Turning off first let 15 out switches push
 their channel charge into out, a wrong-way peak of 1.5 times full
-scale at 1023 to 0 in range 1} 300 -1200 0 0 0.25 0.25 {}
+scale at 1023 to 0 in range 1. W 1 L 0.15, as the pull-ups they
+feed, so that once released the edge is the pull-up's own} 300 -1200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -560 0 0 {name=MKP[5:0]
 W=1
 L=0.15

@@ -41,7 +41,7 @@ The matched core (reference in two groups of 4 fingers, 16 unit sources, 64 divi
 drawn in Magic in common centroid, with zero DRC errors and an LVS match, 46,827 um2. Every DAC figure below
 simulates that core from its extraction, with the other leaves (switches and cascodes, steering pairs,
 drivers, reference mirror) and the logic from their schematics, in ngspice, from the release run (`signoff run
---release` on signoff/core.toml and signoff/rakmono.toml on a clean clone of this tree, 2026-12-21). Signoff
+--release` on signoff/core.toml and signoff/rakmono.toml on a clean clone of 0d3c060, 2026-12-21). Signoff
 labels the DAC's rows "met on the schematic", because those other leaves are not drawn. Mismatch rows take 10
 fixed seeds at each corner, the model's rows 4. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R
 and C) and ff_hot (1.98 V, 125 C, low R and C). The datasheet has every figure by corner.
@@ -58,7 +58,7 @@ and C) and ff_hot (1.98 V, 125 C, low R and C). The datasheet has every figure b
 | Ramp 480 to 543 at 20 MHz, largest landed error | at most 1 LSB | 0.262 LSB | ss_cold | ramp | met, extracted core |
 | Overhead supply current with the ramp running | at most 150 uA | 31.1 uA | tt | ramp | met, extracted core |
 | Code 511 to 512 within 1 LSB | at most 25 ns | 14.1 ns (10.1 at tt) | ss_cold | settle | met, extracted core |
-| Model against transistors, largest \|DNL\|, same corner and seed | within 0.1 LSB | 0.0345 LSB | ff_hot, sample 4 | model | met, model against extracted core |
+| Model against transistors, largest \|DNL\|, same corner and seed | within 0.1 LSB | 0.0088 LSB | ff_hot, sample 3 | model | met, model against extracted core (CI run) |
 | Model endpoint INL over seeds, stretch | at most 1 LSB | 1.17 LSB | ss_cold, sample 2 | model | missed (stretch, gates nothing) |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | Icarus | logic | met |
 | Routed logic: violations, setup and hold slack at slow and fast, 5 % derate | 0, at least 0, at least 0 | 0, 3.067 ns, 0.094 ns | sky130hd | flow | met |
@@ -99,6 +99,12 @@ with 1.62 V and 125 C, which signoff/pending lists: 512 to 511 (26.0 ns) and the
 seeds in range 0, and 0.69 % and 0.85 % in range 1, and `make seeds` ran the model over 300 fixed seeds at tt
 and ss_cold in both ranges. Both ran on the matrix before the large-step repair and were not repeated on the
 repaired one.
+
+CI took 19.5 minutes and 107.8 CPU-minutes on 8 cores (`.ci/run` on a clean clone of e27e77b, with an empty
+HOME and Debian's python3 first on PATH, 2026-12-21), with 264 pytest tests passed and both configurations
+signed off. Its table of rows equals the release run's (a clean clone of 0d3c060) in every figure, and adds
+the model's rows, which the release run could not measure: its block runs lost their operating point in the
+idle sweep, which e27e77b mended. Only documents and schematic comments changed after e27e77b.
 
 `signoff/pending`, which CI prints, lists the rows not met and the parts not built: the two range 1 crossing
 misses above and the detector loop.

@@ -681,6 +681,23 @@ def test_compiled_model_follows_its_equation(tmp_path):
         assert printed[code][1] == pytest.approx(dumped, rel=1e-6, abs=1e-12), code
 
 
+def run_compiled(folder, osdi, card, out, codes, edges, stop, max_step, name):
+    """Run the compiled model into a fixed out voltage, its code bits stepping through codes at edges."""
+    deck = [f"* compiled model, {name}", "vvdd vdd 0 1.8", f"vout out 0 {out}", "vdump dump 0 0",
+            f"nmodel vdd 0 out dump {PINS} dac", card]
+    for bit in range(10):
+        levels = [1.8 * (code >> bit & 1) for code in codes]
+        points = [f"0 {levels[0]}"]
+        for edge, before, after in zip(edges, levels, levels[1:]):
+            points += [f"{edge - 5e-12:.6e} {before}", f"{edge + 5e-12:.6e} {after}"]
+        deck.append(f"vcode_{bit} code_{bit} 0 pwl({' '.join(points)})")
+    deck += [".option reltol=1e-6 abstol=1e-13 method=gear", ".control", f"pre_osdi {osdi}",
+             f"tran 10p {stop:g} 0 {max_step:g}", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {name}.dat i(vout)", ".endc", ".end"]
+    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    return subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+
+
 def test_compiled_model_settles_by_direction(tmp_path):
     """The Verilog-A module at fixed out voltage, stepped up and then down, against its equation.
 
@@ -694,19 +711,8 @@ def test_compiled_model_settles_by_direction(tmp_path):
     codes, edges, stop = (100, 900, 300), (5e-9, 45e-9), 70e-9
     out = 0.5
 
-    deck = ["* compiled model stepped up and down", "vvdd vdd 0 1.8", f"vout out 0 {out}", "vdump dump 0 0",
-            f"nmodel vdd 0 out dump {PINS} dac", model.model_card("dac", values, rise_tau, fall_tau)]
-    for bit in range(10):
-        levels = [1.8 * (code >> bit & 1) for code in codes]
-        points = [f"0 {levels[0]}"]
-        for edge, before, after in zip(edges, levels, levels[1:]):
-            points += [f"{edge - 5e-12:.6e} {before}", f"{edge + 5e-12:.6e} {after}"]
-        deck.append(f"vcode_{bit} code_{bit} 0 pwl({' '.join(points)})")
-    deck += [".option reltol=1e-6 abstol=1e-13 method=gear", ".control", f"pre_osdi {osdi}",
-             f"tran 10p {stop:g} 0 20p", "set wr_singlescale", "set wr_vecnames", "wrdata step.dat i(vout)",
-             ".endc", ".end"]
-    (tmp_path / "step.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True)
+    card = model.model_card("dac", values, rise_tau, fall_tau)
+    result = run_compiled(tmp_path, osdi, card, out, codes, edges, stop, 20e-12, "step")
     time, current = read_columns(tmp_path / "step.dat", 2)
 
     output = np.array([values[f"output_current_{source}"] for source in range(SOURCES)])
@@ -757,19 +763,7 @@ def test_compiled_model_glitch_follows_its_equation(tmp_path):
     out = 0.5
 
     card = model.model_card("dac", values, 10e-12, 10e-12, glitches)
-    deck = ["* compiled model with glitches", "vvdd vdd 0 1.8", f"vout out 0 {out}", "vdump dump 0 0",
-            f"nmodel vdd 0 out dump {PINS} dac", card]
-    for bit in range(10):
-        levels = [1.8 * (code >> bit & 1) for code in codes]
-        points = [f"0 {levels[0]}"]
-        for edge, before, after in zip(edges, levels, levels[1:]):
-            points += [f"{edge - 5e-12:.6e} {before}", f"{edge + 5e-12:.6e} {after}"]
-        deck.append(f"vcode_{bit} code_{bit} 0 pwl({' '.join(points)})")
-    deck += [".option reltol=1e-6 abstol=1e-13 method=gear", ".control", f"pre_osdi {osdi}",
-             f"tran 10p {stop:g} 0 10p", "set wr_singlescale", "set wr_vecnames", "wrdata glitch.dat i(vout)",
-             ".endc", ".end"]
-    (tmp_path / "glitch.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "glitch.sp"], cwd=tmp_path, capture_output=True, text=True)
+    result = run_compiled(tmp_path, osdi, card, out, codes, edges, stop, 10e-12, "glitch")
     time, current = read_columns(tmp_path / "glitch.dat", 2)
 
     for index, edge in enumerate(edges):

@@ -212,7 +212,8 @@ C {devices/lab_pin.sym} 420 -250 0 1 {name=l38 sig_type=std_logic lab=ndiv[15:0]
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -190 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {ndiv: the source is in out or dump, where the shared lower
-switch must be on} 480 -340 0 0 0.25 0.25 {}
+switch must be on. W 1 L 0.15 both ways: it drives only the
+lower switch's inverter, whose own sizes set the timing} 480 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -380 0 0 {name=MPGP[5:0]
 W=1
 L=0.15

@@ -100,11 +100,12 @@ seeds in range 0, and 0.69 % and 0.85 % in range 1, and `make seeds` ran the mod
 and ss_cold in both ranges. Both ran on the matrix before the large-step repair and were not repeated on the
 repaired one.
 
-CI took 19.5 minutes and 107.8 CPU-minutes on 8 cores (`.ci/run` on a clean clone of e27e77b, with an empty
+CI took 19.6 minutes and 109.2 CPU-minutes on 8 cores (`.ci/run` on a clean clone of 1760c03, with an empty
 HOME and Debian's python3 first on PATH, 2026-12-21), with 264 pytest tests passed and both configurations
-signed off. Its table of rows equals the release run's (a clean clone of 0d3c060) in every figure, and adds
-the model's rows, which the release run could not measure: its block runs lost their operating point in the
-idle sweep, which e27e77b mended. Only documents and schematic comments changed after e27e77b.
+signed off. An earlier clean-clone run of e27e77b took 19.5 minutes and 107.8 CPU-minutes. Both runs' tables
+of rows equal the release run's (a clean clone of 0d3c060) in every figure, and add the model's rows, which the
+release run could not measure: its block runs lost their operating point in the idle sweep, which e27e77b
+mended. Only this paragraph changed after 1760c03.
 
 `signoff/pending`, which CI prints, lists the rows not met and the parts not built: the two range 1 crossing
 misses above and the detector loop.

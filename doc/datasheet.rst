@@ -155,8 +155,9 @@ points at code 512 on the schematic leaves, from a scratch deck in `signoff sim`
 Each switch gate has its own inverter, and each inverter's pull-up passes two PMOS in parallel whose gates are
 the gates of the source's other two switches. A switch therefore turns off only once the path that takes over
 is on, so n never floats, and an out switch never turns off while it still holds its channel charge over out.
-Without that interlock, 1023 to 0 first rose to 1.49 times full scale in range 1, because the out switches
-started to turn off a tenth of a nanosecond before the dump switches turned on. The steering pairs have the
+Without that interlock, 1023 to 0 first rose to 1.49 times full scale in range 1 at tt, because the out
+switches started to turn off a tenth of a nanosecond before the dump switches turned on (settle bench,
+`signoff sim`, 2026-12-21). The steering pairs have the
 same interlock between their two sides. The low-Vt switches and the steering pairs pull up with W 1 um,
 L 0.15 um and open within a nanosecond once released. The divider switches pull up with W 0.42 um,
 L 0.5 um, and the lower switches with W 0.42 um, L 3 um, which opens them after the idle cascode has mostly

@@ -280,7 +280,7 @@ started raising their gates about 0.1 ns before the dump switches' pull-downs ha
 that time each out switch was still in triode and pushed channel charge (about 0.2 pF of gate times the
 gate's rise) into out, and half of it went first to a and then through the switch to out as well.
 
-Each switch's pull-up now passes a pair of PMOS in parallel whose gates are the other two switches' gates,
+(settle bench, `signoff sim`, 2026-12-21.) Each switch's pull-up now passes a pair of PMOS in parallel whose gates are the other two switches' gates,
 so a switch turns off only once the path taking over is on. The dump switch then turns on first, a falls
 below out, and the out switch turns off with little charge left to give. The worst wrong-way peak fell to
 3 to 6 % of full scale, and 511 to 512 settles faster, since no path is ever left without a switch. The
@@ -288,12 +288,12 @@ steering pairs have the same interlock. Their pull-ups were W 0.42 um, L 0.5 um,
 a branch node that falls to dump level push its charge into out through the out side. 32 to 31 read
 0.085 LSB of carry margin at ss_cold in range 0 and -1.28 LSB in range 1. A faster pull-up alone fixed
 that, but then every out side turning off at 511 to 512 pushed its channel charge into out, 57 % of full
-scale above the new current.
+scale above the new current (settle bench in range 1, `signoff sim`, 2026-12-21).
 
 Range 1 settle runs started inside the range change
 ---------------------------------------------------
 
-The first range 1 runs of the new settle bench read 0 to 1023 as settling in 2.2 to 2.5 us, with 14 to 21
+The first range 1 runs of the new settle bench (`signoff sim`, 2026-12-21) read 0 to 1023 as settling in 2.2 to 2.5 us, with 14 to 21
 LSB left after 1 us. The reset clears the register to range 0, so range 1 arrived with the first clock edge,
 1 us before the step, while vbp was still following it (about 4 us, the range-change rows). The bench now
 holds code 0 for 8 us in range 1 before the first step, and 0 to 1023 settles in 22 to 25 ns there.

@@ -167,19 +167,6 @@ def test_idle_leakage_false_operating_point_fails(tmp_path):
             model.idle_leakage(path, 0.6, total)
 
 
-@pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("e-0", "x-0", 1), "is not a number"),
-    (lambda text: text[:-30], "truncated"),
-    (lambda text: text.replace(" idump", "", 1), "header has"),
-    (lambda text: "", "empty file"),
-])
-def test_garbled_leakage_sweep_fails(tmp_path, edit, message):
-    blocks, conductance, leakage = block_runs(tmp_path)
-    leakage.write_text(edit(leakage.read_text()))
-    with pytest.raises(DataError, match=message):
-        model.parameters(blocks, conductance, leakage)
-
-
 def test_missing_leakage_sweep_fails(tmp_path, cli):
     blocks, conductance, _ = block_runs(tmp_path)
     result = cli("model", blocks, conductance, tmp_path / "nofile.dat")
@@ -200,17 +187,22 @@ def test_states_drive_one_source_each():
     assert states[model.STATES["branch_16"]].pins()["bit_p_4"] == 1
 
 
-@pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("e-04", "x-04", 1), "is not a number"),
-    (lambda text: "\n".join(text.splitlines()[:-2]) + "\n", "rows, expected"),
-    (lambda text: text[:-30], "truncated"),
-    (lambda text: text.replace(" v(out)", ""), "header has"),
+@pytest.mark.parametrize("run, edit, message", [
+    (0, lambda text: text.replace("e-04", "x-04", 1), "is not a number"),
+    (0, lambda text: "\n".join(text.splitlines()[:-2]) + "\n", "rows, expected"),
+    (0, lambda text: text[:-30], "truncated"),
+    (0, lambda text: text.replace(" v(out)", ""), "header has"),
+    (2, lambda text: text.replace("e-0", "x-0", 1), "is not a number"),
+    (2, lambda text: text[:-30], "truncated"),
+    (2, lambda text: text.replace(" idump", "", 1), "header has"),
+    (2, lambda text: "", "empty file"),
 ])
-def test_garbled_block_runs_fail(tmp_path, edit, message):
-    blocks, conductance, leakage = block_runs(tmp_path)
-    blocks.write_text(edit(blocks.read_text()))
+def test_garbled_block_runs_fail(tmp_path, run, edit, message):
+    # run 0 is the block runs' states, run 2 the idle sweep of out
+    runs = block_runs(tmp_path)
+    runs[run].write_text(edit(runs[run].read_text()))
     with pytest.raises(DataError, match=message):
-        model.parameters(blocks, conductance, leakage)
+        model.parameters(*runs)
 
 
 def test_missing_block_runs_fail(tmp_path, cli):

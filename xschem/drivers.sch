@@ -443,4 +443,4 @@ C {devices/lab_pin.sym} 1420 -560 0 1 {name=l136 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 -530 0 1 {name=l137 sig_type=std_logic lab=kn[5:0]}
 T {pair interlock, as the switches': a side turns off only once the other
 side's gate is low, so a branch node never pushes charge into out
-through a side that is turning off} 900 -660 0 0 0.25 0.25 {}
+through a side that is turning off. W 1 L 0.15, as the pull-ups they feed} 900 -660 0 0 0.25 0.25 {}

@@ -100,12 +100,12 @@ seeds in range 0, and 0.69 % and 0.85 % in range 1, and `make seeds` ran the mod
 and ss_cold in both ranges. Both ran on the matrix before the large-step repair and were not repeated on the
 repaired one.
 
-CI took 19.6 minutes and 109.2 CPU-minutes on 8 cores (`.ci/run` on a clean clone of 1760c03, with an empty
+CI took 18.7 minutes and 106.4 CPU-minutes on 8 cores (`.ci/run` on a clean clone of 0647388, with an empty
 HOME and Debian's python3 first on PATH, 2026-12-21), with 264 pytest tests passed and both configurations
-signed off. An earlier clean-clone run of e27e77b took 19.5 minutes and 107.8 CPU-minutes. Both runs' tables
-of rows equal the release run's (a clean clone of 0d3c060) in every figure, and add the model's rows, which the
-release run could not measure: its block runs lost their operating point in the idle sweep, which e27e77b
-mended. Only this paragraph changed after 1760c03.
+signed off. Earlier clean-clone runs of e27e77b and 1760c03 took 19.5 and 19.6 minutes and 107.8 and 109.2
+CPU-minutes. All three runs' tables of rows equal the release run's (a clean clone of 0d3c060) in every
+figure, and add the model's rows, which the release run could not measure: its block runs lost their
+operating point in the idle sweep, which e27e77b mended. Only this paragraph changed after 0647388.
 
 `signoff/pending`, which CI prints, lists the rows not met and the parts not built: the two range 1 crossing
 misses above and the detector loop.

@@ -46,7 +46,8 @@ Ports
      - register clock, 20 MHz
    * - rst_n
      - input
-     - active-low asynchronous reset to code 0 and range 0
+     - active-low asynchronous reset to code 0 and range 0; hold it low at power-up until vbp and vbc have
+       settled (Normal operation)
    * - code[9:0]
      - input
      - DAC code, decoded and then registered on the rising edge of clk
@@ -59,7 +60,11 @@ Ports
      - monitor photodiode's anode, 10 to 400 uA sunk and held at or below 0.7 V, 1 to 15 pF (detector loop)
    * - itgt
      - input
-     - target current, 10 to 100 uA, sunk from this pin by the host's reference as iref is (detector loop)
+     - target current, 10 to 100 uA, sunk from this pin (detector loop). The pin is the gate and drain of the
+       comparator's target diode (pfet_01v8, W 100 um, L 4 um, behind its rail switch), so it sits one Vsg of
+       that diode below vdd, close to vss at 100 uA at the slow, cold corner: the host's sink must hold its
+       current there. The comparator and loop benches sink itgt from an ideal current source with a 100 MOhm
+       shunt, which holds its current at any pin voltage.
    * - plm[1:0]
      - input
      - power levelling, registered on clk: the target times 1, 2 or 4; plm 3 acts as plm 2 (detector loop)
@@ -110,6 +115,11 @@ currents is at most 30 % of full scale in range 0 and 48 % in range 1, and its c
 carry up overshoots by 15 to 25 % of full scale for about 2 ns with 0.32 to 0.48 pC. rst_n low clears the
 register to code 0 at once, with no clock.
 
+At power-up, rst_n must be held low until vbp and vbc have settled, because a code loaded earlier drives out
+to several times that code's current for microseconds while vbc's 200 pF settles from its 5 uA branch, and
+the driver's mirror passes that on to the laser. With rst_n low, code 0 dumps every source and none of it
+reaches out. No bench here ramps the supply, so this datasheet gives no settling time for power-up.
+
 .. image:: steps_tt.png
 
 Both large steps through the register at tt, in both ranges, from the settle bench of the release run, drawn
@@ -121,7 +131,11 @@ The output current is 1.5625 uA a code for a 10 uA reference, so it scales with 
 from dump, which is tied to vss. The 10 uA reference and the load's 2 pF set the specified conditions, and the
 supply is 1.62 to 1.98 V from -40 to 125 C. At 125 C the off out switches leak into out, so code 0 gives
 35 nA at ff_hot (0.022 LSB) in range 0 and 15 nA (0.020 LSB) in range 1, against under 0.001 uA at tt
-(linearity bench of the release run, without mismatch, held by the zero-scale rows at 1 LSB).
+(linearity bench of the release run, without mismatch, held by the zero-scale rows at 1 LSB). These code-0
+figures hold with the diode load, which carries only that leakage at code 0 and so holds out low; the
+linearity bench always has the diode on out. With out held near the top of its range at 125 C, the out
+switches of the dumped sources, whose p+ drains sit on out and whose n-wells are tied to their a, conduct
+from drain into well, so code 0 sinks current from out and fails the zero-scale row.
 
 The range input is registered with the code, so range 1 takes effect at a clock edge, and rst_n clears it
 to range 0. Range 1 passes the reference through 8 fingers instead of 4, so every unit current halves, code
@@ -468,7 +482,7 @@ core were not repeated for this release, so the tables give the extracted core a
      - 30 %, 1.08 pC
      - 29 %, 1.56 pC
      - 20 %, 0.50 pC
-   * - Code-0 current without mismatch (at most 1 LSB, own row)
+   * - Code-0 current without mismatch, with the diode load (at most 1 LSB, own row)
      - 0.0002
      - 0.0002
      - 0.022
@@ -484,7 +498,8 @@ core were not repeated for this release, so the tables give the extracted core a
      - 0.141
      - 0.261
      - 0.157
-   * - Overhead supply current with the ramp running (at most 150 uA at tt; CI run)
+   * - Overhead supply current with the ramp running, the logic's cells from the kit's netlists without
+       junction or wiring capacitance, so the logic's share reads low (at most 150 uA at tt; CI run)
      - 33.8
      - 30.1
      - 45.5
@@ -809,8 +824,10 @@ Supply current and area
 -----------------------
 
 The overhead current, everything from vdd except the 1.6 mA that goes to out or dump, is 33.8 uA at tt
-with the ramp running in range 0, against 150 uA (ramp bench, CI run). The release run read 31.1 uA, before
-the logic gained the code register and the loop's clock gate, both clocked at every edge. The loop's own
+with the ramp running in range 0, against 150 uA (ramp bench, CI run). The ramp bench takes the logic's
+standard cells from the kit's netlists, which carry neither junction areas nor wiring capacitance, so the
+logic's switching current reads low; no run here has taken the cells with them. The release run read
+31.1 uA, before the logic gained the code register and the loop's clock gate, both clocked at every edge. The loop's own
 blocks draw under 1 uA with the loop off. Range 1 adds no current to it:
 the vbc generator stays at 5 uA and the reference at 10 uA. The drawn core takes 46,827 um2. The other
 blocks are not drawn.

@@ -57,6 +57,11 @@ register (rtl/rakmono_logic.sv). With loop_en low they do not act, so the DAC's 
 ramp, range change) run spice/rakmono.spice's rakmono_dac, which holds everything else, with that block's
 outputs at their off levels, while the loop bench runs the whole of rakmono.
 
+A host holds rst_n low at power-up until vbp and vbc have settled: a code loaded earlier drives out to several
+times its current for microseconds. The itgt pin sits one Vsg of the comparator's target diode below vdd, close
+to vss at 100 uA at the slow, cold corner, so the host's target sink must hold its current there. The
+datasheet's Ports table and Normal operation give both.
+
 ## Results
 
 The matched core (reference in two groups of 4 fingers, 16 unit sources, 64 divider units and their dummies) is
@@ -78,7 +83,7 @@ and C) and ff_hot (1.98 V, 125 C, low R and C). The datasheet has every figure b
 | Ramp through the register rises on every code, tt | at least 0.01 LSB | 0.975 LSB (CI run) | tt | ramp | met, extracted core |
 | Ramp 480 to 543 at 20 MHz, smallest landed step | at least 0.01 LSB | 0.964 LSB | ss_cold | ramp | met, extracted core |
 | Ramp 480 to 543 at 20 MHz, largest landed error | at most 1 LSB | 0.261 LSB (CI run) | ss_cold | ramp | met, extracted core |
-| Overhead supply current with the ramp running | at most 150 uA | 33.8 uA (CI run) | tt | ramp | met, extracted core |
+| Overhead supply current with the ramp running | at most 150 uA | 33.8 uA (CI run), the logic's cells from the kit's netlists without junction or wiring capacitance, so the logic's share reads low | tt | ramp | met, extracted core |
 | Code 511 to 512 within 1 LSB | at most 25 ns | 14.1 ns (10.1 at tt) | ss_cold | settle | met, extracted core |
 | Model against transistors, largest \|DNL\|, same corner and seed | within 0.1 LSB | 0.0088 LSB | ff_hot, sample 3 | model | met, model against extracted core (CI run) |
 | Model endpoint INL over seeds, stretch | at most 1 LSB | 1.17 LSB | ss_cold, sample 2 | model | missed (stretch, gates nothing) |
@@ -100,14 +105,16 @@ specification gives it no limits:
 | Output peak over every settle step | under 1.5 times full scale | 1.48 | ss_cold | settle |
 | Carry margin past the old-new midpoint from 25 ns, 511/512 and 31/32 | at least 0.1 LSB | 0.19 LSB | ss_cold | settle |
 | Range 0 to 1 and 1 to 0 at code 1023, within 1 LSB of the new operating point | at most 10 us | 3.73 and 4.93 us (CI run) | ff_hot | range_step |
-| Code-0 current, without mismatch | at most 1 LSB | 0.020 LSB | ff_hot | linearity |
+| Code-0 current, without mismatch, with the diode load | at most 1 LSB | 0.020 LSB | ff_hot | linearity |
 | Reference drains against n, code 512 (both ranges) | at most 1 mV | 0.85 mV (range 0), 0.71 mV | ff_hot | replica |
 
 Rows of our own in range 0 hold the carries at every corner: 512 to 511 and the divider's own 32 to 31 within
 1 LSB in at most 25 ns (worst 18.0 ns, at ff_hot), and from 25 ns after any carry's edge the output stays at
 least 0.1 LSB on the new code's side of the old-new midpoint (worst 0.32 LSB, at ss_cold). 0 to 1023 and
 1023 to 0 come within 1 LSB in at most 250 ns (worst 104 ns), and no step of the settle bench drives the output
-past 1.5 times full scale (worst 1.30). Code 0 gives at most 0.022 LSB. The largest carry step's \|DNL\|
+past 1.5 times full scale (worst 1.30). Code 0 gives at most 0.022 LSB with the diode load, which holds out
+low at code 0; with out held near the top of its range at 125 C, the dumped sources' out switches conduct from
+their drains on out into their wells, and code 0 sinks current from out and fails that row. The largest carry step's \|DNL\|
 without mismatch, which shows whether n sits at the same voltage on every path, is held to 0.1 LSB (worst
 0.026 LSB). The main devices keep at least 120 mV of Vsd: 151 mV over the samples at code 1023 (ss_cold,
 sample 1), and 153 mV over the compliance sweep. Nine planted faults (five in circuits, one in the layout, three
